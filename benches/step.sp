@@ -1,0 +1,24 @@
+step: 1 us rail steps between 3.0 V and 3.6 V after release
+.include benches/fixture.inc
+.options method=gear reltol=1e-4
+
+.param tup=5u
+.param tstep={tup+100u}
+.param thigh={tstep+1u}
+.param tback={thigh+50u}
+.param tlow={tback+1u}
+.param tstop={tlow+50u}
+
+vsrc src 0 pwl(0 0 {tup} 3.0 {tstep} 3.0 {thigh} 3.6 {tback} 3.6 {tlow} 3.0 {tstop} 3.0)
+xfeed src pin 0 rail_feed
+x1 pin 0 nrst tinyrailwatch
+xload pin 0 nrst nrst_load
+
+.control
+save v(src) v(pin) v(nrst)
+tran 0.1u {tstop} 0 0.2u uic
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(src) v(pin) v(nrst)
+.endc
+.end

@@ -1,0 +1,227 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def pwl(time, points):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def monitor(time, rail, vfall, vrise, delay, step):
+    """An ideal monitor: good with hysteresis, nRST released 'delay' after good rises and low at once when it falls."""
+    good = np.zeros_like(time)
+    nrst = np.zeros_like(time)
+    state, since = False, None
+    for index, volts in enumerate(rail):
+        if not state and volts >= vrise:
+            state, since = True, time[index]
+        elif state and volts <= vfall:
+            state, since = False, None
+        good[index] = volts if state else 0.0
+        nrst[index] = volts if state and time[index] - since >= delay else 0.0
+    return good, nrst
+
+
+def write(path, waves):
+    names = list(waves)
+    rows = np.column_stack([waves[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def ramp_waves(vfall=2.75, vrise=2.83, delay=20e-6, settle=3e-6, vce=0.71):
+    step = 0.1e-6
+    time = np.arange(0, 1.5e-3, step)
+    source = pwl(time, [(0, 0), (5e-6, 3.3), (105e-6, 3.3), (108e-6, 3.0), (558e-6, 2.55), (558.25e-6, 2.5),
+                        (658.25e-6, 2.5), (658.5e-6, 2.55), (1108.5e-6, 3.0), (1111.5e-6, 3.3), (1.5e-3, 3.3)])
+    good, nrst = monitor(time, source, vfall, vrise, delay, step)
+    passes = np.interp(2.6, source[:60], time[:60])
+    vbg = np.where(time < passes + settle, 0.9, 1.09)
+    return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst, "v(x1.good)": good,
+            "v(x1.vbg)": vbg, "v(x1.va)": np.full_like(time, 0.65), "v(x1.xcore.vq2)": np.full_like(time, vce),
+            "v(x1.xcore.vq3)": np.full_like(time, 0.6)}
+
+
+def figures(pairs):
+    found = {}
+    for name, value in pairs:
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def test_ramp_known_thresholds(tmp_path):
+    found = figures(measure.ramp(measure.read_waves(write(tmp_path / "wave.txt", ramp_waves()))))
+    assert found["vfall_v"] == [pytest.approx(2.75, abs=2e-3)]
+    assert found["vrise_v"] == [pytest.approx(2.83, abs=2e-3)]
+    assert found["hyst_mv"] == [pytest.approx(80, abs=3)]
+    assert found["nrst_low_max_v"] == [pytest.approx(0.0, abs=1e-9)]
+    assert found["delay_us"] == [pytest.approx(20, abs=0.3), pytest.approx(20, abs=0.3)]
+    assert found["bg_settle_us"] == [pytest.approx(3, abs=0.2)]
+    assert found["vce_max_v"] == [pytest.approx(0.71, abs=1e-6)]
+
+
+def test_ramp_sees_a_higher_threshold_and_longer_delay():
+    waves = ramp_waves(vfall=2.70, vrise=2.90, delay=35e-6)
+    found = figures(measure.ramp(waves))
+    assert found["vfall_v"][0] == pytest.approx(2.70, abs=2e-3)
+    assert found["hyst_mv"][0] == pytest.approx(200, abs=3)
+    assert found["delay_us"][1] == pytest.approx(35, abs=0.3)
+
+
+def test_ramp_takes_the_highest_collector_in_either_order():
+    waves = ramp_waves(vce=0.9)
+    waves["v(x1.xcore.vq3)"] = np.full_like(waves["time"], 0.8)
+    assert figures(measure.ramp(waves))["vce_max_v"] == [pytest.approx(0.9)]
+    waves["v(x1.xcore.vq2)"], waves["v(x1.xcore.vq3)"] = waves["v(x1.xcore.vq3)"], waves["v(x1.xcore.vq2)"]
+    assert figures(measure.ramp(waves))["vce_max_v"] == [pytest.approx(0.9)]
+
+
+def test_ramp_early_release_raises_the_low_figure():
+    waves = ramp_waves()
+    early = (waves["v(src)"] > 2.0) & (waves["time"] < 4.5e-6)
+    waves["v(nrst)"] = np.where(early, 1.5, waves["v(nrst)"])
+    assert figures(measure.ramp(waves))["nrst_low_max_v"] == [pytest.approx(1.5)]
+
+
+def test_ramp_prints_no_threshold_when_nrst_never_released():
+    waves = ramp_waves()
+    waves["v(nrst)"] = np.zeros_like(waves["time"])
+    found = figures(measure.ramp(waves))
+    assert "vfall_v" not in found and "hyst_mv" not in found and "nrst_low_max_v" not in found
+
+
+def test_drop_response_and_silence_when_not_released(tmp_path):
+    time = np.arange(0, 130e-6, 0.05e-6)
+    source = pwl(time, [(0, 0), (5e-6, 3.3), (105e-6, 3.3), (106e-6, 2.5), (130e-6, 2.5)])
+    nrst = np.where((time > 30e-6) & (time < 106.8e-6), source, 0.0)
+    waves = {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst}
+    assert figures(measure.drop(waves))["response_us"] == [pytest.approx(1.8, abs=0.06)]
+    waves["v(nrst)"] = np.where((time > 30e-6) & (time < 108.4e-6), source, 0.0)
+    assert figures(measure.drop(waves))["response_us"] == [pytest.approx(3.4, abs=0.06)]
+    waves["v(nrst)"] = np.zeros_like(time)
+    assert measure.drop(waves) == []
+
+
+def test_drop_core_dip():
+    time = np.arange(0, 130e-6, 0.05e-6)
+    source = pwl(time, [(0, 0), (5e-6, 3.3), (105e-6, 3.3), (106e-6, 2.5), (130e-6, 2.5)])
+    across = np.where((time > 105.5e-6) & (time < 107e-6), 0.03, 0.054)
+    waves = {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": source,
+             "v(x1.vb)": across + 0.6, "v(x1.xcore.vq2)": np.full_like(time, 0.6)}
+    assert figures(measure.drop(waves))["core_dip_pct"] == [pytest.approx(100 * (1 - 0.03 / 0.054), abs=0.1)]
+
+
+def test_idd_mean_of_the_last_window():
+    time = np.linspace(0, 200e-6, 2001)
+    current = np.where(time < 180e-6, -50e-6, -10e-6)
+    waves = {"time": time, "v(pin)": np.full_like(time, 3.3), "v(nrst)": np.full_like(time, 3.3), "i(vsrc)": current}
+    assert figures(measure.idd(waves))["idd_ua"] == [pytest.approx(10, abs=0.2)]
+    waves["i(vsrc)"] = current * 2
+    assert figures(measure.idd(waves))["idd_ua"] == [pytest.approx(20, abs=0.4)]
+    waves["v(nrst)"] = np.zeros_like(time)
+    assert measure.idd(waves) == []
+
+
+def cycle_waves(delay=20e-6, vfall=2.75, vrise=2.83, vdd=3.3):
+    time = np.arange(0, 1.9e-3, 0.1e-6)
+    slope = 1e3
+    points = [(0, 0), (100e-6, vdd), (250e-6, vdd), (251e-6, 2.5), (271e-6, 2.5), (272e-6, vdd), (372e-6, vdd)]
+    bottom = 372e-6 + (vdd - 2.6) / slope
+    points += [(bottom, 2.6), (bottom + 20e-6, 2.6), (bottom + 20e-6 + (vdd - 2.6) / slope, vdd), (1.9e-3, vdd)]
+    source = pwl(time, points)
+    _, nrst = monitor(time, source, vfall, vrise, delay, 0.1e-6)
+    return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst}
+
+
+def test_cycle_all_six_on_a_working_monitor():
+    assert dict(measure.cycle(cycle_waves()))["checks_met"] == 6
+
+
+def test_cycle_counts_a_slow_release():
+    # 70 us misses the 60 us checkpoints after fast edges; the 1 V/ms rise gives it 190 us
+    found = dict(measure.cycle(cycle_waves(delay=70e-6)))
+    assert (found["check2"], found["check4"]) == (0, 0)
+    assert found["check6"] == 1 and found["checks_met"] == 4
+
+
+def test_cycle_counts_a_threshold_above_the_slow_fall_floor():
+    found = dict(measure.cycle(cycle_waves(vfall=2.55, vrise=2.83)))
+    assert found["check5"] == 0 and found["checks_met"] == 5
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(tmp_path / "absent.txt")
+    assert measure.main(["ramp", str(tmp_path / "absent.txt")]) == 1
+
+
+@pytest.mark.parametrize("case", ["garbled_wave.txt", "short_wave.txt", "ragged_wave.txt"])
+def test_garbled_files_fail(case):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(CASES / case)
+
+
+def test_missing_vector_fails():
+    waves = ramp_waves()
+    del waves["v(x1.good)"]
+    with pytest.raises(measure.MeasureError):
+        measure.ramp(waves)
+
+
+def test_unknown_bench_is_refused():
+    assert measure.main(["nokit"]) == 2
+
+
+def test_crossing_directions():
+    time = np.linspace(0, 1, 101)
+    signal = np.sin(2 * np.pi * time)
+    assert measure.crossing(time, signal, 0.5, "up") == pytest.approx(1 / 12, abs=2e-3)
+    assert measure.crossing(time, signal, 0.5, "down") == pytest.approx(5 / 12, abs=2e-3)
+    assert measure.crossing(time, signal, 2.0, "up") is None
+
+
+def test_step_share_of_the_rail():
+    time = np.arange(0, 210e-6, 0.1e-6)
+    source = pwl(time, [(0, 0), (5e-6, 3.0), (105e-6, 3.0), (106e-6, 3.6), (156e-6, 3.6), (157e-6, 3.0), (210e-6, 3.0)])
+    nrst = np.where(time > 30e-6, source, 0.0)
+    waves = {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst.copy()}
+    assert figures(measure.step(waves))["step_nrst_share"] == [pytest.approx(1.0)]
+    waves["v(nrst)"] = np.where((time > 120e-6) & (time < 130e-6), 0.0, nrst)
+    assert figures(measure.step(waves))["step_nrst_share"] == [pytest.approx(0.0)]
+    waves["v(nrst)"] = np.zeros_like(time)
+    assert measure.step(waves) == []
+
+
+def dip_waves(resets):
+    """Dips at 105 us and 185 us; 'resets' maps a dip to (nRST low time after the dip, or a runt depth)."""
+    time = np.arange(0, 265e-6, 0.05e-6)
+    points = [(0, 0), (5e-6, 3.3)]
+    for start in (105e-6, 185e-6):
+        points += [(start, 3.3), (start + 0.1e-6, 2.6), (start + 0.6e-6, 2.6), (start + 0.7e-6, 3.3)]
+    points.append((265e-6, 3.3))
+    source = pwl(time, points)
+    nrst = np.where(time > 30e-6, source, 0.0)
+    for start, (kind, amount) in zip((105e-6, 185e-6), resets):
+        inside = (time > start + 0.2e-6) & (time < start + 0.7e-6 + (amount if kind == "low" else 0.1e-6))
+        nrst = np.where(inside, 0.0 if kind == "low" else amount * source, nrst)
+    return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst}
+
+
+def test_dip_delays_in_both_orders_and_runts():
+    found = figures(measure.dip(dip_waves([("low", 12e-6), ("low", 30e-6)])))
+    assert found["dip_delay_us"] == [pytest.approx(12, abs=0.1), pytest.approx(30, abs=0.1)]
+    assert found["dip_runts"] == [0]
+    found = figures(measure.dip(dip_waves([("low", 30e-6), ("low", 12e-6)])))
+    assert found["dip_delay_us"] == [pytest.approx(30, abs=0.1), pytest.approx(12, abs=0.1)]
+    found = figures(measure.dip(dip_waves([("runt", 0.5), ("low", 20e-6)])))
+    assert found["dip_runts"] == [1]
+    assert found["dip_delay_us"] == [pytest.approx(20, abs=0.1)]
