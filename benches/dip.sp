@@ -1,6 +1,7 @@
 dip: short rail dips to 2.6 V after release, widths 0.2 to 5 us
+.include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .param edge=0.1u
 .param gap=80u
@@ -20,9 +21,11 @@ xfeed src pin 0 rail_feed
 x1 pin 0 nrst tinyrailwatch
 xload pin 0 nrst nrst_load
 
+.tran 0.05u {tstop} 0 0.2u uic
+
 .control
 save v(src) v(pin) v(nrst)
-tran 0.05u {tstop} 0 0.2u uic
+run
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(src) v(pin) v(nrst)

@@ -1,6 +1,7 @@
 drop: 1 us rail drop to 2.5 V after release
+.include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .param tup=5u
 .param tfall={tup+100u}
@@ -12,11 +13,13 @@ xfeed src pin 0 rail_feed
 x1 pin 0 nrst tinyrailwatch
 xload pin 0 nrst nrst_load
 
+.tran 0.1u {tstop} 0 0.2u uic
+
 .control
-save v(src) v(pin) v(nrst) v(x1.vb) v(x1.xcore.vq2)
-tran 0.1u {tstop} 0 0.2u uic
+save v(src) v(pin) v(nrst) v(x1.vb) v(x1.xcore.e2)
+run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(src) v(pin) v(nrst) v(x1.vb) v(x1.xcore.vq2)
+wrdata wave.txt v(src) v(pin) v(nrst) v(x1.vb) v(x1.xcore.e2)
 .endc
 .end

@@ -1,6 +1,7 @@
 idd: rail current after release, loaded nRST
+.include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .param tup=5u
 .param tstop=200u
@@ -10,9 +11,11 @@ xfeed src pin 0 rail_feed
 x1 pin 0 nrst tinyrailwatch
 xload pin 0 nrst nrst_load
 
+.tran 0.1u {tstop} 0 0.5u uic
+
 .control
 save v(pin) v(nrst) i(vsrc)
-tran 0.1u {tstop} 0 0.5u uic
+run
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(pin) v(nrst) i(vsrc)

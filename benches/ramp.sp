@@ -1,6 +1,7 @@
 ramp: cold ramp, slow fall through the falling threshold, slow rise back
+.include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .param tramp=500u
 .param slow=1e3
@@ -25,11 +26,13 @@ xfeed src pin 0 rail_feed
 x1 pin 0 nrst tinyrailwatch
 xload pin 0 nrst nrst_load
 
+.tran 0.2u {tstop} 0 0.5u uic
+
 .control
-save v(src) v(pin) v(nrst) v(x1.good) v(x1.vbg) v(x1.va) v(x1.xcore.vq2) v(x1.xcore.vq3)
-tran 0.2u {tstop} 0 0.5u uic
+save v(src) v(pin) v(nrst) v(x1.good) v(x1.vbg) v(x1.va) v(x1.xcore.e2) v(x1.xcore.e3)
+run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(src) v(pin) v(nrst) v(x1.good) v(x1.vbg) v(x1.va) v(x1.xcore.vq2) v(x1.xcore.vq3)
+wrdata wave.txt v(src) v(pin) v(nrst) v(x1.good) v(x1.vbg) v(x1.va) v(x1.xcore.e2) v(x1.xcore.e3)
 .endc
 .end

@@ -1,6 +1,7 @@
 step: 1 us rail steps between 3.0 V and 3.6 V after release
+.include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .param tup=5u
 .param tstep={tup+100u}
@@ -14,9 +15,11 @@ xfeed src pin 0 rail_feed
 x1 pin 0 nrst tinyrailwatch
 xload pin 0 nrst nrst_load
 
+.tran 0.1u {tstop} 0 0.2u uic
+
 .control
 save v(src) v(pin) v(nrst)
-tran 0.1u {tstop} 0 0.2u uic
+run
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(src) v(pin) v(nrst)

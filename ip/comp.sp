@@ -1,4 +1,31 @@
-* comp: placeholder until its first cut lands
+* comp: two-stage open-loop comparator, out high when inp is above inn
+
 .subckt comp VDD VSS inp inn out nb pb
-rleak VDD VSS 100meg
+
+* nb belongs to the fixed port list and is not used here
+
+* tail, one pb unit
+* keeps 0.62 V across it at a 2.5 V rail, slow -40 C, inputs at 1.09 V
+xtail tail pb VDD VDD sg13_hv_pmos w=2u l=5u ng=1
+
+* input pair, own well tied to tail
+* 0.25 uA each, 1.6e-8 A/um, gm/ID 18 at L 4u (pmos_L4u table); 64 um2 gives 0.8 mV sigma
+xpair_inp mirror inp tail tail sg13_hv_pmos w=16u l=4u ng=1
+xpair_inn first inn tail tail sg13_hv_pmos w=16u l=4u ng=1
+
+* mirror load
+* 1.25e-7 A/um, gm/ID 10 at L 10u (nmos_L10u table): 1.2 mV sigma at the input
+xdiode  mirror mirror VSS VSS sg13_hv_nmos w=2u l=10u ng=1
+xmirror first mirror VSS VSS sg13_hv_nmos w=2u l=10u ng=1
+
+* second stage
+* same 1.25 uA per square as the mirror (nmos_L2.5u table, gm/ID 10), so first idles near
+* the diode voltage; short L keeps first at about 20 fF for a 0.3 us delay
+xgain second first VSS VSS sg13_hv_nmos w=1u l=2.5u ng=1
+xload second pb VDD VDD sg13_hv_pmos w=2u l=5u ng=1
+
+* output inverter
+xoutn out second VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xoutp out second VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+
 .ends comp

@@ -160,8 +160,8 @@ def drop(waves):
         low = crossing(time, nrst, LOW, "down", start)
         if low is not None:
             figures.append(("response_us", 1e6 * (low - start)))
-    if "v(x1.vb)" in waves and "v(x1.xcore.vq2)" in waves:
-        across = waves["v(x1.vb)"] - waves["v(x1.xcore.vq2)"]
+    if "v(x1.vb)" in waves and "v(x1.xcore.e2)" in waves:
+        across = waves["v(x1.vb)"] - waves["v(x1.xcore.e2)"]
         settled = value_at(time, across, start)
         if settled and settled > 0:
             deepest = float(across[time >= start].min())

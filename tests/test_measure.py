@@ -47,8 +47,8 @@ def ramp_waves(vfall=2.75, vrise=2.83, delay=20e-6, settle=3e-6, vce=0.71):
     passes = np.interp(2.6, source[:60], time[:60])
     vbg = np.where(time < passes + settle, 0.9, 1.09)
     return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst, "v(x1.good)": good,
-            "v(x1.vbg)": vbg, "v(x1.va)": np.full_like(time, 0.65), "v(x1.xcore.vq2)": np.full_like(time, vce),
-            "v(x1.xcore.vq3)": np.full_like(time, 0.6)}
+            "v(x1.vbg)": vbg, "v(x1.va)": np.full_like(time, 0.65), "v(x1.xcore.e2)": np.full_like(time, vce),
+            "v(x1.xcore.e3)": np.full_like(time, 0.6)}
 
 
 def figures(pairs):
@@ -79,9 +79,9 @@ def test_ramp_sees_a_higher_threshold_and_longer_delay():
 
 def test_ramp_takes_the_highest_collector_in_either_order():
     waves = ramp_waves(vce=0.9)
-    waves["v(x1.xcore.vq3)"] = np.full_like(waves["time"], 0.8)
+    waves["v(x1.xcore.e3)"] = np.full_like(waves["time"], 0.8)
     assert figures(measure.ramp(waves))["vce_max_v"] == [pytest.approx(0.9)]
-    waves["v(x1.xcore.vq2)"], waves["v(x1.xcore.vq3)"] = waves["v(x1.xcore.vq3)"], waves["v(x1.xcore.vq2)"]
+    waves["v(x1.xcore.e2)"], waves["v(x1.xcore.e3)"] = waves["v(x1.xcore.e3)"], waves["v(x1.xcore.e2)"]
     assert figures(measure.ramp(waves))["vce_max_v"] == [pytest.approx(0.9)]
 
 
@@ -116,7 +116,7 @@ def test_drop_core_dip():
     source = pwl(time, [(0, 0), (5e-6, 3.3), (105e-6, 3.3), (106e-6, 2.5), (130e-6, 2.5)])
     across = np.where((time > 105.5e-6) & (time < 107e-6), 0.03, 0.054)
     waves = {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": source,
-             "v(x1.vb)": across + 0.6, "v(x1.xcore.vq2)": np.full_like(time, 0.6)}
+             "v(x1.vb)": across + 0.6, "v(x1.xcore.e2)": np.full_like(time, 0.6)}
     assert figures(measure.drop(waves))["core_dip_pct"] == [pytest.approx(100 * (1 - 0.03 / 0.054), abs=0.1)]
 
 
