@@ -10,9 +10,10 @@ xfeed src vdd 0 rail_feed
 * bias, amplifier and core as in the top, the amplifier's inputs through the servo
 xbias vdd 0 bs nb pb bias
 vamp vdd vdda 0
-xamp vdda 0 ip in pg nb pb bg_amp
-xcore vdd 0 pg va vb vbg bg_core
+xamp vdda 0 in ip ctl nb pb bg_amp
+xcore vdd 0 ctl pg va vb vbg bg_core
 cw_pg pg 0 8f
+cw_ctl ctl 0 6f
 cw_va va 0 4f
 cw_vb vb 0 4f
 cw_vbg vbg 0 12f
@@ -20,7 +21,7 @@ cw_nb nb 0 15f
 cw_pb pb 0 15f
 cw_bs bs 0 4f
 
-* DC servo: inp on vb and inn on va through inductors, AC drive on inp, inn held
+* DC servo: inn on vb and inp on va through inductors, AC drive on inn, inp held
 * The elements are small during the start-up transient and are made huge before the
 * AC run, so the loop is closed at DC and open above a fraction of a hertz.
 lsp vb ip 1n
@@ -31,12 +32,12 @@ vdrive drive 0 dc 0 ac 0
 
 * kicks in place of the start-up
 ikb bs 0 pwl(0 0 12u 0 12.2u 0.5u 15u 0.5u 15.2u 0)
-ikp pg 0 pwl(0 0 12u 0 12.2u 3u 15u 3u 40u 0)
+ikp 0 ctl pwl(0 0 12u 0 12.2u 2u 15u 2u 16u 0)
 
 * operating point guesses, set from the end of the transient
-.param ns_pg=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_nb=0 ns_pb=0 ns_bs=0 ns_ng=0 ns_nr=0
+.param ns_pg=0 ns_ctl=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_nb=0 ns_pb=0 ns_bs=0 ns_ng=0 ns_nr=0
 .param ns_o1=0 ns_d1=0 ns_tail=0 ns_z=0 ns_e2=0 ns_e3=0
-.nodeset v(pg)={ns_pg} v(va)={ns_va} v(vb)={ns_vb} v(vbg)={ns_vbg} v(nb)={ns_nb} v(pb)={ns_pb}
+.nodeset v(pg)={ns_pg} v(ctl)={ns_ctl} v(va)={ns_va} v(vb)={ns_vb} v(vbg)={ns_vbg} v(nb)={ns_nb} v(pb)={ns_pb}
 .nodeset v(ip)={ns_vb} v(in)={ns_va}
 .nodeset v(bs)={ns_bs} v(xbias.ng)={ns_ng} v(xbias.nr)={ns_nr} v(xamp.o1)={ns_o1}
 .nodeset v(xamp.d1)={ns_d1} v(xamp.tail)={ns_tail} v(xamp.z)={ns_z} v(xcore.e2)={ns_e2}
@@ -59,6 +60,8 @@ set s_settled = "$&settled"
 * A high-gain loop with a dead state beside the live one rarely converges from scratch.
 let tmp = v(pg)[k]
 alterparam ns_pg = $&tmp
+let tmp = v(ctl)[k]
+alterparam ns_ctl = $&tmp
 let tmp = v(va)[k]
 alterparam ns_va = $&tmp
 let tmp = v(vb)[k]
@@ -116,10 +119,10 @@ set s_gm2 = "$&gm2"
 set s_rz_gm2 = "$&rz_gm2"
 set s_fz = "$&fz"
 
-* open-loop gain from inp to pg
+* open-loop gain from inp to out; the drive sits on inn (vb), hence the sign
 alter vdrive acmag=1
 ac dec 50 0.1 100meg
-let gain = v(pg) / v(ip)
+let gain = -v(ctl) / v(ip)
 let gain_db = db(gain)
 let phase = 180 / pi * cph(gain)
 meas ac a0 find gain_db at=0.1

@@ -10,11 +10,11 @@ bgloop: bandgap loop gain, broken at the amplifier output by a two-injection pro
 vsrc src 0 pwl(0 0 {tup} {vdd} {tstop} {vdd})
 xfeed src pin 0 rail_feed
 
-* bandgap blocks; the probe sits between the amplifier output (amp) and pg
+* bandgap blocks; the probe sits between the amplifier output (amp) and ctl, the core's input
 xbias  pin 0 bs nb pb        bias
-xcore  pin 0 pg va vb vbg    bg_core
-xamp   pin 0 vb va amp nb pb bg_amp
-xstart pin 0 pg pb bs bgok   bg_start
+xcore  pin 0 ctl pg va vb vbg bg_core
+xamp   pin 0 va vb amp nb pb bg_amp
+xstart pin 0 pg ctl pb bs bgok bg_start
 
 * loads on vbg: the comparator and the divider at its tap
 xdiv   pin 0 tap 0           rail_div
@@ -22,6 +22,7 @@ xcomp  pin 0 tap vbg good nb pb comp
 
 * wire loads as in the top
 cw_pg   pg   0 8f
+cw_ctl  ctl  0 6f
 cw_va   va   0 4f
 cw_vb   vb   0 4f
 cw_vbg  vbg  0 12f
@@ -32,11 +33,11 @@ cw_bgok bgok 0 6f
 cw_tap  tap  0 4f
 cw_good good 0 6f
 
-* probe: series voltage source and shunt current source at pg
+* probe: series voltage source and shunt current source at ctl
 * The current goes into the source's plus node; injected at its minus node, the formula below
 * returns -6 dB flat.
-vinj pg amp dc 0 ac 0
-iinj 0 pg dc 0 ac 0
+vinj ctl amp dc 0 ac 0
+iinj 0 ctl dc 0 ac 0
 
 .control
 save v(vbg)
@@ -56,7 +57,7 @@ let settled = tran1.vbg_settled
 let live = (settled gt 0.9)*(settled lt 1.3)*(abs(vbg_op_v-settled) lt 0.1*settled)
 
 * voltage injection, then current injection
-save v(pg) vinj#branch
+save v(ctl) vinj#branch
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 40 1 1g
@@ -67,9 +68,9 @@ ac dec 40 1 1g
 * loop gain from both runs (Tian), only at a live operating point
 let live = op1.live
 if live
-  let vx1 = ac1.v(pg)
+  let vx1 = ac1.v(ctl)
   let ix1 = ac1.vinj#branch
-  let vx2 = v(pg)
+  let vx2 = v(ctl)
   let ix2 = vinj#branch
   let loop = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
   let loop_db = db(loop)

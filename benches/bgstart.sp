@@ -19,9 +19,9 @@ xfeed src pin 0 rail_feed
 
 * bandgap blocks, wired as in the top
 xbias  pin 0 bs nb pb        bias
-xcore  pin 0 pg va vb vbg    bg_core
-xamp   pin 0 vb va pg nb pb  bg_amp
-xstart vstart 0 pg pb bs bgok bg_start
+xcore  pin 0 ctl pg va vb vbg bg_core
+xamp   pin 0 va vb ctl nb pb bg_amp
+xstart vstart 0 pg ctl pb bs bgok bg_start
 
 * bg_start's own rail current
 vistart pin vstart 0
@@ -31,6 +31,7 @@ xlogic pin 0 pin bgok pin run nrst hys rst_logic
 
 * wire loads as in the top
 cw_pg   pg   0 8f
+cw_ctl  ctl  0 6f
 cw_va   va   0 4f
 cw_vb   vb   0 4f
 cw_vbg  vbg  0 12f

@@ -9,9 +9,10 @@ xfeed src vdd 0 rail_feed
 
 * bias, amplifier and core as in the top
 xbias vdd 0 bs nb pb bias
-xamp vdd 0 vb va pg nb pb bg_amp
-xcore vdd 0 pg va vb vbg bg_core
+xamp vdd 0 va vb ctl nb pb bg_amp
+xcore vdd 0 ctl pg va vb vbg bg_core
 cw_pg pg 0 8f
+cw_ctl ctl 0 6f
 cw_va va 0 4f
 cw_vb vb 0 4f
 cw_vbg vbg 0 12f
@@ -20,18 +21,17 @@ cw_pb pb 0 15f
 cw_bs bs 0 4f
 
 * kicks in place of the start-up
-* pg is pulled harder than the amplifier's 2.5 uA pull-up and let go over 25 us, so the
-* loop takes over without slewing past its operating point.
+* 2 uA into ctl turns the core's transconductor on; the loop takes over once it stops.
 ikb bs 0 pwl(0 0 12u 0 12.2u 0.5u 15u 0.5u 15.2u 0)
-ikp pg 0 pwl(0 0 12u 0 12.2u 3u 15u 3u 40u 0)
+ikp 0 ctl pwl(0 0 12u 0 12.2u 2u 15u 2u 16u 0)
 
 * temperature of the run
 btemp tk 0 v=temper
 
 * operating point guesses, set from the end of the transient
-.param ns_pg=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_nb=0 ns_pb=0 ns_bs=0 ns_ng=0 ns_nr=0
+.param ns_pg=0 ns_ctl=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_nb=0 ns_pb=0 ns_bs=0 ns_ng=0 ns_nr=0
 .param ns_o1=0 ns_d1=0 ns_tail=0 ns_z=0 ns_e2=0 ns_e3=0
-.nodeset v(pg)={ns_pg} v(va)={ns_va} v(vb)={ns_vb} v(vbg)={ns_vbg} v(nb)={ns_nb} v(pb)={ns_pb}
+.nodeset v(pg)={ns_pg} v(ctl)={ns_ctl} v(va)={ns_va} v(vb)={ns_vb} v(vbg)={ns_vbg} v(nb)={ns_nb} v(pb)={ns_pb}
 .nodeset v(bs)={ns_bs} v(xbias.ng)={ns_ng} v(xbias.nr)={ns_nr} v(xamp.o1)={ns_o1}
 .nodeset v(xamp.d1)={ns_d1} v(xamp.tail)={ns_tail} v(xamp.z)={ns_z} v(xcore.e2)={ns_e2}
 .nodeset v(xcore.e3)={ns_e3}
@@ -56,6 +56,8 @@ set s_t0 = "$&t0"
 * A high-gain loop with a dead state beside the live one rarely converges from scratch.
 let tmp = v(pg)[k]
 alterparam ns_pg = $&tmp
+let tmp = v(ctl)[k]
+alterparam ns_ctl = $&tmp
 let tmp = v(va)[k]
 alterparam ns_va = $&tmp
 let tmp = v(vb)[k]

@@ -41,9 +41,9 @@ meas dc idiv_vdd_ua find idiv when v(pin)=$&rail
 meas dc ratio_hys0_2v75 find ratio0 when v(pin)=2.75
 meas dc ratio_hys1_2v83 find ratio1 when v(pin)=2.83
 meas dc switch_ron_pct find ronpct when v(pin)=2.83
-let vfall_1v090_v = 1.090/ratio_hys0_2v75
-let vrise_1v090_v = 1.090/ratio_hys1_2v83
-print vfall_1v090_v vrise_1v090_v
+let vfall_nominal_v = 1.0443/ratio_hys0_2v75
+let vrise_nominal_v = 1.0443/ratio_hys1_2v83
+print vfall_nominal_v vrise_nominal_v
 .endc
 
 .end

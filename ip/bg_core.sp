@@ -1,11 +1,20 @@
 * bg_core: bandgap core, three legs on pg
-.subckt bg_core VDD VSS pg va vb vbg
+.subckt bg_core VDD VSS ctl pg va vb vbg
+
+* gate line, a pMOS diode fed by a transconductor from ctl
+* pg follows the rail on fast edges, so the core current holds. A Miller output on pg itself
+* lags the rail and starves or floods the core in a 1 us drop or step.
+* 1.5 uA/um at L 2u, gm/ID 8 (nmos_L2u table); three leg units make the diode, 3 uA at
+* gm/ID 10.7 (pmos_L10u table), which puts the pg pole above 1.5 MHz
+xmt pg ctl VSS VSS sg13_hv_nmos w=3u l=2u
+xmd1 pg pg VDD VDD sg13_hv_pmos w=30u l=10u
+xmd2 pg pg VDD VDD sg13_hv_pmos w=30u l=10u
+xmd3 pg pg VDD VDD sg13_hv_pmos w=30u l=10u
 
 * legs, one unit each, about 1 uA
 xmp1 va pg VDD VDD sg13_hv_pmos w=30u l=10u
 xmp2 vb pg VDD VDD sg13_hv_pmos w=30u l=10u
 xmp3 vbg pg VDD VDD sg13_hv_pmos w=30u l=10u
-
 
 * vbg filter, 1.0 pF
 * The comparator's input pair kicks vbg by 14 mV for 100 ns as good switches; vbg lies

@@ -1,6 +1,6 @@
 * bg_start: bandgap and bias start-up, bgok flag
 
-.subckt bg_start VDD VSS pg pb bs bgok
+.subckt bg_start VDD VSS pg ctl pb bs bgok
 
 * reference current
 * 29.6 MOhm (rhigh 1360 ohm/sq, 0.46 um effective width) sets I0 = 86 nA at 3.3 V, 50 nA at 2.1 V
@@ -31,13 +31,13 @@ xnbg bg n0 VSS VSS sg13_hv_nmos w=1u l=20u
 xcbg bg VSS cap_cmim w=8u l=8u
 
 * core kick
-* Two sink units hold the kick to 2 I0, well under the amplifier's 2.5 uA output stage, so
-* the kick starts a stalled loop but cannot fight the amplifier while it slews.
+* Sources about 2.5 uA into ctl, the amplifier's output, so the core's transconductor turns
+* on; it ends once the core current passes the kick threshold and the loop takes over.
 xpkc kc ck VDD VDD sg13_hv_pmos w=1u l=20u
 xnkc kc ck VSS VSS sg13_hv_nmos w=1u l=20u
-xkc  pg kc kcx VSS sg13_hv_nmos w=1u l=4u
-xkcl1 kcx n0 VSS VSS sg13_hv_nmos w=1u l=20u
-xkcl2 kcx n0 VSS VSS sg13_hv_nmos w=1u l=20u
+xpkn kn kc VDD VDD sg13_hv_pmos w=1u l=20u
+xnkn kn kc VSS VSS sg13_hv_nmos w=1u l=20u
+xkc  ctl kn VDD VDD sg13_hv_pmos w=1u l=20u
 
 * bias kick
 * The kick is held to I0/3 by three sink units in series. Through the bias cell's half-unit
@@ -78,6 +78,7 @@ cw_n0 n0 VSS 6f
 cw_ck ck VSS 2f
 cw_bk bk VSS 2f
 cw_kc kc VSS 2f
+cw_kn kn VSS 2f
 cw_kb kb VSS 2f
 
 .ends bg_start

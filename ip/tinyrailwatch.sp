@@ -4,9 +4,9 @@
 
 * bandgap reference
 xbias     VDD VSS bs nb pb          bias
-xcore     VDD VSS pg va vb vbg      bg_core
-xamp      VDD VSS vb va pg nb pb    bg_amp
-xstart    VDD VSS pg pb bs bgok     bg_start
+xcore     VDD VSS ctl pg va vb vbg  bg_core
+xamp      VDD VSS va vb ctl nb pb   bg_amp
+xstart    VDD VSS pg ctl pb bs bgok bg_start
 
 * rail sense
 xdiv      VDD VSS tap hys           rail_div
@@ -18,6 +18,7 @@ xlogic    VDD VSS good bgok done run NRST hys rst_logic
 
 * wire loads, 0.1 fF/um of estimated route, 2 fF floor
 cw_pg   pg   VSS 8f
+cw_ctl  ctl  VSS 6f
 cw_va   va   VSS 4f
 cw_vb   vb   VSS 4f
 cw_vbg  vbg  VSS 12f
