@@ -1,7 +1,12 @@
 # tinyrailwatch make targets
 
 CONFIG   := signoff/tinyrailwatch.toml
+VENV     := build/venv
+PACKAGES := numpy scipy matplotlib pytest gdstk
 PYTHON   ?= python3
+
+# the project's Python packages live in a venv of the checkout once make setup has run
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES  := ramp drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer
 CORNERS  := tt slow fast
 DEVICES  := nmos pmos
@@ -12,13 +17,18 @@ BENCH  ?=
 CORNER ?= tt
 TEMP   ?=
 
-.PHONY: help tables sim cycle check test signoff layout model datasheet
+.PHONY: help setup tables sim cycle check test signoff layout model datasheet
 
 help:
+	@echo "make setup                              Python packages into $(VENV)"
 	@echo "make tables DEV=nmos|pmos L=<length>   gm/ID, gm/gds and ft table of sg13_hv"
 	@echo "make sim BENCH=<bench> CORNER=tt|slow|fast [TEMP=<C>]"
 	@echo "make cycle                              power cycle of the whole monitor at typical"
 	@echo "make check                              pytest, then the whole sign-off run"
+
+setup:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(PACKAGES)
 
 tables:
 	@case " $(DEVICES) " in *" $(DEV) "*) ;; *) echo "make tables: DEV='$(DEV)' is not one of: $(DEVICES)" >&2; exit 2;; esac

@@ -1,7 +1,7 @@
 ampol: bandgap amplifier open loop at the loop's operating point, loaded by the core
 .param vdd=3.3
 .include benches/fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 * rail, 0 V to vdd in 10 us
 vsrc src 0 pwl(0 0 10u {vdd})
@@ -31,8 +31,8 @@ csn in 0 1a
 vdrive drive 0 dc 0 ac 0
 
 * kicks in place of the start-up
-ikb bs 0 pwl(0 0 12u 0 12.2u 0.5u 15u 0.5u 15.2u 0)
-ikp 0 ctl pwl(0 0 12u 0 12.2u 2u 15u 2u 16u 0)
+ikb bs 0 pwl(0 0 12u 0 12.2u 0.5u 20u 0.5u 20.2u 0)
+ikp 0 ctl pwl(0 0 20u 0 20.2u 2u 25u 2u 26u 0)
 
 * operating point guesses, set from the end of the transient
 .param ns_pg=0 ns_ctl=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_nb=0 ns_pb=0 ns_bs=0 ns_ng=0 ns_nr=0
@@ -45,7 +45,7 @@ ikp 0 ctl pwl(0 0 12u 0 12.2u 2u 15u 2u 16u 0)
 
 .control
 save all
-tran 20n 150u 0 0.2u
+tran 20n 150u 0 0.2u uic
 
 meas tran vbg_end avg v(vbg) from=140u to=150u
 meas tran vbg_lo min v(vbg) from=120u to=150u

@@ -1,7 +1,7 @@
 bgtemp: bandgap closed loop from a cold rail, vbg and leg currents, vbg over -40 to 125 C
 .param vdd=3.3
 .include benches/fixture.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 * rail, 0 V to vdd in 10 us
 vsrc src 0 pwl(0 0 10u {vdd})
@@ -22,8 +22,8 @@ cw_bs bs 0 4f
 
 * kicks in place of the start-up
 * 2 uA into ctl turns the core's transconductor on; the loop takes over once it stops.
-ikb bs 0 pwl(0 0 12u 0 12.2u 0.5u 15u 0.5u 15.2u 0)
-ikp 0 ctl pwl(0 0 12u 0 12.2u 2u 15u 2u 16u 0)
+ikb bs 0 pwl(0 0 12u 0 12.2u 0.5u 20u 0.5u 20.2u 0)
+ikp 0 ctl pwl(0 0 20u 0 20.2u 2u 25u 2u 26u 0)
 
 * temperature of the run
 btemp tk 0 v=temper
@@ -38,7 +38,7 @@ btemp tk 0 v=temper
 
 .control
 save all
-tran 20n 150u 0 0.2u
+tran 20n 150u 0 0.2u uic
 
 * settled vbg at the run's temperature
 meas tran vbg_end avg v(vbg) from=140u to=150u

@@ -1,7 +1,7 @@
 cycle: power cycle of the whole monitor, six checkpoints
 .include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 .param slope=1e3
 .param tup=100u

@@ -1,7 +1,7 @@
 dip: short rail dips to 2.6 V after release, widths 0.2 to 5 us
 .include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 .param edge=0.1u
 .param gap=80u

@@ -1,7 +1,7 @@
 drop: 1 us rail drop to 2.5 V after release
 .include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 .param tup=5u
 .param tfall={tup+100u}

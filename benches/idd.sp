@@ -1,7 +1,7 @@
 idd: rail current after release, loaded nRST
 .include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 .param tup=5u
 .param tstop=200u

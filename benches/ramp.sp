@@ -1,7 +1,7 @@
 ramp: cold ramp, slow fall through the falling threshold, slow rise back
 .include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 .param tramp=500u
 .param slow=1e3

@@ -1,7 +1,7 @@
 step: 1 us rail steps between 3.0 V and 3.6 V after release
 .include ip/tinyrailwatch.sp
 .include benches/fixture.inc
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 .param tup=5u
 .param tstep={tup+100u}

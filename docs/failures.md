@@ -1,7 +1,65 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix that the design
-now carries. Block entries came from the block benches named in each heading.
+now carries. Entries came from the block or whole-monitor bench named in each heading,
+at the typical corner unless the entry says otherwise.
+
+## Whole monitor (benches drop, step, ramp, cycle)
+
+- **The core collapsed in a 1 us drop.** With the amplifier's Miller output driving pg
+  directly, pg is an integrator referred to VSS below p2, so it lagged the falling rail and
+  the core current fell to zero (core_dip_pct 100). vbg sagged under the tap and good stayed
+  high, so nRST fell only after the core recovered: 7.9 us at 3.3 V and 9.8 us at 3.6 V.
+  bg_start did not catch it, because its reference node is held by a capacitor to VDD and
+  its sinks turn off while the rail falls. The amplifier's output (ctl) now drives an nMOS
+  transconductor into a pMOS diode, and pg is that diode's gate line, so pg follows the
+  rail and the core current holds. The dip is now 6 to 14% and the response 1.3 to 1.7 us.
+- **A 1 us step from 3.0 to 3.6 V reset the monitor.** The same lag flooded the core, vbg
+  rose over the tap and good fell for a whole release delay (step_nrst_share -0.004). The
+  same change fixed it (0.9998).
+- **Falling threshold at 2.63 V.** The divider was set for a 1.090 V bandgap, and the core
+  settles at 1.044 V. The string is now typed by scripts/rail_div.py with 63 of 166 units
+  below the tap and 60 of 163 with the foot shorted.
+- **bg_settle_us of 38 us on the 500 us ramp.** The comparator's input pair kicked vbg by
+  14 mV for 100 ns as good switched, which the 1% window counts. A 1 pF capacitor now
+  loads vbg, which lies outside the loop.
+- **Phase margin 47.5 degrees at fast.** The first transconductor version had a 2 uA diode
+  and an 8.4 pF output load, and the pg pole sat near the loop's unity gain. The diode is
+  now three leg units at 3 uA and the output load 5.9 pF (54 to 64 degrees).
+- **Timestep too small in the HBTs of a settled monitor.** ngspice's default charge
+  tolerance. The whole-monitor benches run with abstol = 1e-14 and chgtol = 1e-16.
+- **Start-up kick lost its grip.** With pg a diode line, a 2 I0 pull on pg moved the core
+  current by a few percent only. The kick now sources about 2.5 uA into ctl. The 5 us ramp
+  at slow -40 C still settles in 12.3 us against 10 us, because the bias cell takes about
+  4 us to start after its kick begins; this row stays open.
+
+## Bandgap core, amplifier and bias (benches bgtemp, ampol, biascell)
+
+- **No operating point at 125 C.** The HBTs' self-heating node stalled the solver. Every
+  npn13G2 carries selft = 0 (microkelvin at 1 uA).
+- **Operating points of the AC benches off their rest state.** An op after optran returned
+  states with the rail current 10 to 30% off. ampol and bgtemp copy the end of a start-up
+  transient into nodesets and print nothing unless the op agrees with it within 1 mV.
+- **Mirror pole cost 9 degrees of amplifier margin.** The mirror was resized and the
+  second stage's L shortened.
+- **Bias cell started by itself in its bench.** The bench now holds pb first, so the kick
+  is what starts it.
+
+## Start-up (bench bgstart, bench bgloop)
+
+- **Core sense never saw the core as running.** Four stacked w 2u l 20u sense devices were
+  far from the leg's current density, so the kick stayed on and vbg oscillated between
+  0.5 V and the rail. The sense devices now have the leg's L and current density.
+- **Bias sense fooled by its own kick.** An unlimited kick through the bias cell's pMOS diode
+  read as a running cell. The kick is held to I0/3 and the good threshold is twice the
+  kick threshold.
+- **bgok high at a 1.44 V rail on a 5 us ramp at slow.** The reference node and the rail
+  detector's gate lagged the rail. Capacitors now hold n0 and r1 to VDD and the flag nodes
+  to VSS.
+- **Probe read a flat -6 dB.** The current was injected at the series source's minus node;
+  it now goes into the plus node.
+- **Operating point found the dead state.** A ramp source reads 0 V at the op. The source
+  is held at vdd and the op found by a transient, checked against the settled vbg.
 
 ## Comparator (bench compdelay)
 
