@@ -51,8 +51,9 @@ First round
      - A 1 us drop can collapse the core, since Cc ties pg to ground and pg
        lags the rail; vbg sags under the tap and good stays high.
      - high
-     - A capacitor from pg to VDD of at least five times Cc; bgok falls when
-       the core current sags.
+     - The plan's capacitor from pg to VDD did not hold the core in simulation.
+       The amplifier now drives an nMOS transconductor into a pMOS diode whose
+       gate line is pg, so pg follows the rail and the core current holds.
      - row drop, with the core current dip printed by the drop bench
    * - R6
      - The phase budget had no room for the vb pole and the mirror doublet:
@@ -77,7 +78,9 @@ First round
      - va on the non-inverting input makes the loop positive and the bandgap
        latches.
      - high
-     - inp = vb drives the pair device whose drain is the first-stage output.
+     - inp drives the pair device whose drain is the first-stage output. The
+       transconductor into the core inverts once more, so the top wires
+       inp = va and inn = vb.
      - row bg_pm (sign and margin)
    * - R10
      - The HBT saturation-current corner alone moves vbg by about 20 mV at the
@@ -104,7 +107,8 @@ Second round
        VSS; the core current overshoots, vbg rises over the tap and nRST drops
        for a whole release delay.
      - high
-     - A bench that holds nRST high through 1 us steps between 3.0 and 3.6 V.
+     - The same diode line on pg as for R5 keeps the core current through the
+       step; a bench holds nRST high through 1 us steps between 3.0 and 3.6 V.
      - bench step; row step_hold
    * - S2
      - The start-up kick ends on core current alone, so a slow or paused ramp

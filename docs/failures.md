@@ -13,7 +13,7 @@ at the typical corner unless the entry says otherwise.
   bg_start did not catch it, because its reference node is held by a capacitor to VDD and
   its sinks turn off while the rail falls. The amplifier's output (ctl) now drives an nMOS
   transconductor into a pMOS diode, and pg is that diode's gate line, so pg follows the
-  rail and the core current holds. The dip is now 6 to 14% and the response 1.3 to 1.7 us.
+  rail and the core current holds. At tt the dip is now 5 to 14% and the response 1.25 to 1.72 us.
 - **A 1 us step from 3.0 to 3.6 V reset the monitor.** The same lag flooded the core, vbg
   rose over the tap and good fell for a whole release delay (step_nrst_share -0.004). The
   same change fixed it (0.9998).
