@@ -31,8 +31,9 @@ xnbg bg n0 VSS VSS sg13_hv_nmos w=1u l=20u
 xcbg bg VSS cap_cmim w=8u l=8u
 
 * core kick
-* Sources about 2.5 uA into ctl, the amplifier's output, so the core's transconductor turns
-* on; it ends once the core current passes the kick threshold and the loop takes over.
+* Sources 3.5 to 4.3 uA (tt, 3.0 to 3.3 V) into ctl, the amplifier's output, so the
+* core's transconductor turns on. It ends once the core current passes the kick threshold
+* and the loop takes over.
 xpkc kc ck VDD VDD sg13_hv_pmos w=1u l=20u
 xnkc kc ck VSS VSS sg13_hv_nmos w=1u l=20u
 xpkn kn kc VDD VDD sg13_hv_pmos w=1u l=20u

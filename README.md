@@ -50,8 +50,10 @@ Every figure below comes from `signoff run signoff/tinyrailwatch.toml` on commit
 on the schematic (no block is drawn yet). "tt" is the typical corner over its rows'
 temperatures and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs passives and HBTs)
 and fast (ff, 3.6 V, 125 C, bcs), each also at -40, 27 and 125 C where the row says so.
-That run ended SIGNOFF FAIL only because signoff/pending did not exist yet; its two misses
-are the two spec rows now listed there.
+That run ended SIGNOFF FAIL only because signoff/pending did not exist yet. .ci/run on a
+clean clone of commit 9c41b21 (the same circuits and benches, with the pending list)
+printed the same figures and ended SIGNOFF OPEN, with its two misses on that list; it took
+9.5 minutes in all, 477 s of it in the spec check.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|

@@ -29,7 +29,7 @@ at the typical corner unless the entry says otherwise.
 - **Timestep too small in the HBTs of a settled monitor.** ngspice's default charge
   tolerance. The whole-monitor benches run with abstol = 1e-14 and chgtol = 1e-16.
 - **Start-up kick lost its grip.** With pg a diode line, a 2 I0 pull on pg moved the core
-  current by a few percent only. The kick now sources about 2.5 uA into ctl. The 5 us ramp
+  current by a few percent only. The kick now sources about 4 uA into ctl. The 5 us ramp
   at slow -40 C still settles in 12.3 us against 10 us, because the bias cell takes about
   4 us to start after its kick begins; this row stays open.
 
