@@ -11,16 +11,16 @@ xfeed src pin 0 rail_feed
 vmeas pin vc 0
 xdut vc 0 tap vbg good nb pb comp
 
-* tap: a 0.3 mV/us ramp through 1.09 V for the trip point, then 1.07 V to 1.11 V steps
+* tap: a 0.3 mV/us ramp through 1.044 V for the trip point, then 1.024 V to 1.064 V steps
 * with 10 ns edges, all through the divider's 0.79 MOhm
-vstep step 0 pwl(0 1.07 8u 1.07 10u 1.087 30u 1.093 31u 1.07
-+ 40u 1.07 40.01u 1.11 50u 1.11 50.01u 1.07
-+ 80u 1.07 80.01u 1.11 90u 1.11 90.01u 1.07)
+vstep step 0 pwl(0 1.024 8u 1.024 10u 1.041 30u 1.047 31u 1.024
++ 40u 1.024 40.01u 1.064 50u 1.064 50.01u 1.024
++ 80u 1.024 80.01u 1.064 90u 1.064 90.01u 1.024)
 rtap step tap 790k
 ctap tap 0 4f
 
 * vbg from a low-impedance reference
-vref ref 0 1.09
+vref ref 0 1.044
 rref ref vbg 10k
 cvbg vbg 0 12f
 
@@ -51,21 +51,21 @@ meas tran goodlow2v5 min v(good) from=90u to=100u
 meas tran goodramp max v(good) from=10u to=30u
 meas tran icomp avg i(vmeas) from=45u to=49u
 if goodhigh > halfrail
-  meas tran tpd_rise trig v(step) val=1.09 rise=1 td=39u targ v(good) val=$&halfrail rise=1 td=39u
+  meas tran tpd_rise trig v(step) val=1.044 rise=1 td=39u targ v(good) val=$&halfrail rise=1 td=39u
   let tpd_rise_us = tpd_rise*1e6
   print tpd_rise_us
   if goodlow < halfrail
-    meas tran tpd_fall trig v(step) val=1.09 fall=1 td=49u targ v(good) val=$&halfrail fall=1 td=49u
+    meas tran tpd_fall trig v(step) val=1.044 fall=1 td=49u targ v(good) val=$&halfrail fall=1 td=49u
     let tpd_fall_us = tpd_fall*1e6
     print tpd_fall_us
   end
 end
 if goodhigh2v5 > 1.25
-  meas tran tpd_rise_2v5 trig v(step) val=1.09 rise=1 td=79u targ v(good) val=1.25 rise=1 td=79u
+  meas tran tpd_rise_2v5 trig v(step) val=1.044 rise=1 td=79u targ v(good) val=1.25 rise=1 td=79u
   let tpd_rise_2v5_us = tpd_rise_2v5*1e6
   print tpd_rise_2v5_us
   if goodlow2v5 < 1.25
-    meas tran tpd_fall_2v5 trig v(step) val=1.09 fall=1 td=89u targ v(good) val=1.25 fall=1 td=89u
+    meas tran tpd_fall_2v5 trig v(step) val=1.044 fall=1 td=89u targ v(good) val=1.25 fall=1 td=89u
     let tpd_fall_2v5_us = tpd_fall_2v5*1e6
     print tpd_fall_2v5_us
   end
@@ -74,7 +74,7 @@ end
 if goodramp > halfrail
   meas tran ttrip when v(good)=$&halfrail rise=1 td=10u
   meas tran vtrip find v(tap) at=ttrip
-  let offset_mv = (vtrip - 1.09)*1e3
+  let offset_mv = (vtrip - 1.044)*1e3
   print offset_mv
 end
 let icomp_ua = icomp*1e6

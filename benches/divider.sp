@@ -11,7 +11,7 @@ xfeed src pin 0 rail_feed
 vmeas0 pin vd0 0
 xdiv0 vd0 0 tap0 0 rail_div
 xcomp pin 0 tap0 ref good nb pb comp
-vref ref 0 1.09
+vref ref 0 1.044
 cgood good 0 6f
 
 * hys = 1, the switch gate at the rail as rst_logic drives it

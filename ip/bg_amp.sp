@@ -8,14 +8,17 @@ xmpt tail pb VDD VDD sg13_hv_pmos w=2u l=5u
 
 * input pair, weak inversion, wells on the tail
 * inp drives the side whose drain is the first-stage output, so out rises with inp
+* 0.25 uA a side, 3.1 nA/um at L 5u, gm/ID 22.6 (pmos_L5u table)
 xmpa o1 inp tail tail sg13_hv_pmos w=80u l=5u
 xmpb d1 inn tail tail sg13_hv_pmos w=80u l=5u
 
 * mirror load
+* 12.5 nA/um at L 8u, gm/ID 21 (nmos_L8u table)
 xmna d1 d1 VSS VSS sg13_hv_nmos w=20u l=8u
 xmnb o1 d1 VSS VSS sg13_hv_nmos w=20u l=8u
 
 * second stage, ten units in weak inversion
+* 0.25 uA each, 31 nA/um at L 1u, gm/ID 26.8 (nmos_L1u table), gm2 about 66 uS
 * Short L keeps the gate capacitance on o1 small, which holds the output pole up.
 xmcs1 out o1 VSS VSS sg13_hv_nmos w=8u l=1u
 xmcs2 out o1 VSS VSS sg13_hv_nmos w=8u l=1u
@@ -42,7 +45,7 @@ xcc z out cap_cmim w=33.5u l=33.5u
 
 * output load, 5.9 pF
 * out drives the core's transconductor gate and is held against VSS, where the Miller loop
-* refers it; with gm2 it sets p2 at about three times the UGF.
+* refers it. With gm2 it puts p2 near twice the UGF, as ampol reads it from the gain.
 xcl out VSS cap_cmim w=62.5u l=62.5u
 
 * wire loads

@@ -4,14 +4,16 @@
 * gate line, a pMOS diode fed by a transconductor from ctl
 * pg follows the rail on fast edges, so the core current holds. A Miller output on pg itself
 * lags the rail and starves or floods the core in a 1 us drop or step.
-* 1.5 uA/um at L 2u, gm/ID 8 (nmos_L2u table); three leg units make the diode, 3 uA at
-* gm/ID 10.7 (pmos_L10u table), which puts the pg pole above 1.5 MHz
+* 1 uA/um at L 2u, gm/ID 8.7 (nmos_L2u table); three leg units make the diode, 3 uA at
+* gm/ID 10.7 (pmos_L10u table); with about 4 pF of gates on pg that puts its pole near
+* 1.3 MHz by hand, clear of the loop's unity gain
 xmt pg ctl VSS VSS sg13_hv_nmos w=3u l=2u
 xmd1 pg pg VDD VDD sg13_hv_pmos w=30u l=10u
 xmd2 pg pg VDD VDD sg13_hv_pmos w=30u l=10u
 xmd3 pg pg VDD VDD sg13_hv_pmos w=30u l=10u
 
 * legs, one unit each, about 1 uA
+* 0.033 uA/um at L 10u, gm/ID 10.7 (pmos_L10u table); the long L is for leg matching
 xmp1 va pg VDD VDD sg13_hv_pmos w=30u l=10u
 xmp2 vb pg VDD VDD sg13_hv_pmos w=30u l=10u
 xmp3 vbg pg VDD VDD sg13_hv_pmos w=30u l=10u
