@@ -34,26 +34,27 @@ current and the rail (about 2.1 V) are all up, so a dead reference always means 
 | block | file | what it is | current (tt, 27 C, 3.3 V) |
 |---|---|---|---|
 | bias | ip/bias.sp | weak-inversion delta-VGS/R cell, K = 8, rppd R_B; 0.5 uA units on nb and pb | 0.97 uA |
-| bg_core | ip/bg_core.sp | transconductor and pMOS diode on pg, three 1 uA legs into Q1, R1 + Q2, R2 + Q3 (8, 64 and 8 npn13G2 units); vbg = 1.044 V | 6 uA |
+| bg_core | ip/bg_core.sp | transconductor and pMOS diode on pg, three 1 uA legs into Q1, R1 + Q2, R2 + Q3 (8, 64 and 8 npn13G2 units); vbg = 1.044 V | 6 uA by design |
 | bg_amp | ip/bg_amp.sp | two-stage Miller amplifier, pMOS pair, Cc with an rppd nulling resistor, p2 near twice the UGF | 3.0 uA |
 | bg_start | ip/bg_start.sp | core-current and bias-current sense, kicks into ctl and bs, rail detector, bgok | 0.52 uA |
-| rail_div | ip/rail_div.sp | 166-unit rhigh string, tap at 63/166, foot switch for hysteresis | 0.97 uA |
+| rail_div | ip/rail_div.sp | 166-unit rhigh string, tap at 63/166, foot switch for hysteresis | 0.96 uA |
 | comp | ip/comp.sp | two-stage open-loop comparator with an inverter output | 1.0 uA |
-| rel_timer | ip/rel_timer.sp | rppd into a cap_cmim, Schmitt trigger, reset-request latch | 0 once released |
+| rel_timer | ip/rel_timer.sp | rppd into a cap_cmim, Schmitt trigger, reset-request latch | 0.72 uA charging, 0.012 uA 5 to 10 us after release |
 | rst_logic | ip/rst_logic.sp | static CMOS for run, nRST and hys | 0 static |
 
-ip/tinyrailwatch.sp wires the leaves (VDD VSS NRST) with estimated wire loads.
+The currents come from the benches biascell, ampol, bgstart, divider and compdelay at tt
+through `signoff sim` on commit 3589027; the timer's is that of its bench timer once nRST
+is released. ip/tinyrailwatch.sp wires the leaves (VDD VSS NRST) with estimated wire loads.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tinyrailwatch.toml` on commit 7b887f1,
-on the schematic (no block is drawn yet). "tt" is the typical corner over its rows'
-temperatures and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs passives and HBTs)
-and fast (ff, 3.6 V, 125 C, bcs), each also at -40, 27 and 125 C where the row says so.
-That run ended SIGNOFF FAIL only because signoff/pending did not exist yet. .ci/run on a
-clean clone of commit 9c41b21 (the same circuits and benches, with the pending list)
-printed the same figures and ended SIGNOFF OPEN, with its two misses on that list; it took
-9.5 minutes in all, 477 s of it in the spec check.
+Every figure below comes from `signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on
+a clean clone of commit 3589027, on the schematic (no block is drawn yet). It ended
+SIGNOFF OPEN, 24 of 26 spec items met, with the two misses in signoff/pending; the whole
+of .ci/run took about 8 minutes, 424 s of it in the spec check. "tt" is the typical corner
+over its rows' temperatures and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs
+passives and HBTs) and fast (ff, 3.6 V, 125 C, bcs), each also at -40, 27 and 125 C where
+the row says so.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
@@ -86,7 +87,7 @@ Rows of our own, from the design review and the block budgets:
 | bias_start, bias cell start after a kick | at most 10 us | 3.6 us | 4.1 us | met |
 | vbg_span, vbg from -40 to 125 C | at most 10 mV | 1.5 mV | 4.3 mV | met |
 | bgok_dead_bias (cold, 2 ms and paused ramps) | 0 | 0 | 0 | met |
-| comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.26, 0.32 us | 0.28, 0.37 us | met |
+| comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.26, 0.31 us | 0.28, 0.36 us | met |
 | timer_glitch, delay after a 20 ns run pulse | 10 to 40 us | 19.8 us | 16.3 to 24.0 us | met |
 
 The bandgap settles at 1.044 V (bench bgtemp, tt) and the bandgap loop crosses unity gain
@@ -134,7 +135,7 @@ feed (10 ohm, 1 nH, 20 pF at the pin) and the nRST load (four sg13_hv inverters 
 turns them into figures, printing nothing for an event that did not happen.
 
 Times are those of single runs at tt on this machine's cores while other runs shared
-them. The whole spec check of `signoff run` took 459 s on 8 cores.
+them.
 
 | bench | what it runs | time a run |
 |---|---|---|

@@ -2,7 +2,9 @@
 
 Each entry is a failure met while designing, with its cause and the fix that the design
 now carries. Entries came from the block or whole-monitor bench named in each heading,
-at the typical corner unless the entry says otherwise.
+at the typical corner unless the entry says otherwise. Their figures come from
+`signoff sim` of that bench on the circuit as it stood before the fix; those runs were
+not kept, and the figures after a fix are the sign-off run's that the README names.
 
 ## Whole monitor (benches drop, step, ramp, cycle)
 

@@ -2,8 +2,8 @@
 
 Each finding of the design review (Design review, First round and Second round) with the
 bench, run or test that shows it handled and its status today. Figures are from
-`signoff run signoff/tinyrailwatch.toml` on commit 7b887f1, on the schematic, unless a line
-says otherwise.
+`signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on a clean clone of commit
+3589027, on the schematic, unless a line says otherwise.
 
 ## First round
 
@@ -16,7 +16,7 @@ says otherwise.
 | R5, a 1 us drop can collapse the core | row drop; drop prints core_dip_pct | met. The first cut did collapse (dip 100%, 9.8 us). With pg a diode line fed through a transconductor the drop response is 1.1 to 2.1 us, and the core current dips by 4 to 21% (`signoff sim ... drop` at the three corners, commit 7b887f1) |
 | R6, no phase budget for the other poles | row bg_pm (bgloop); ampol prints UGF and p2 | met. 54.2 to 63.9 degrees at 2.6 to 3.6 V over corners. ampol at tt: UGF 474 kHz, -135 degree point 727 kHz, gain-based p2 1.02 MHz (`signoff sim ... ampol`, commit 7b887f1) |
 | R7, a PTAT timer current gives 9.5 us at fast 125 C | bench timer; row delay | met. The capacitor charges through an rppd from the rail, so the delay follows the Schmitt threshold's rail dependence. delay 16.3 to 34.6 us |
-| R8, slow ramps end to end would not fit CI | ramp is slow only from 2.55 to 3.0 V | met. A ramp run takes 30 to 40 s; the whole spec check took 459 s on 8 cores |
+| R8, slow ramps end to end would not fit CI | ramp is slow only from 2.55 to 3.0 V | met. A ramp run takes 30 to 40 s; the whole spec check took 424 s on 8 cores |
 | R9, the amplifier's input polarity | row bg_pm (sign and margin) | met. The core is driven through an inverting transconductor, so the top wires inp = va and inn = vb; the loop is negative and bgloop reads 54 to 64 degrees |
 | R10, the systematic budget was understated | row vfall over corners and temperatures | met. Spread 33 mV over corners and -40/27/125 C |
 
