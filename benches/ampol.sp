@@ -1,5 +1,4 @@
 ampol: bandgap amplifier open loop at the loop's operating point, loaded by the core
-.param vdd=3.3
 .include benches/fixture.inc
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 

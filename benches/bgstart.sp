@@ -61,10 +61,13 @@ if vend gt 0.5
 end
 let vbg_v = vend
 * bgok counts as high above half the rail once the rail is above 1 V
+* dead: bgok high while the probe carries under half its final current; a cell that ends
+* under half a unit (0.25 uA) never ran, so then every moment of a high bgok counts
 let high = (v(bgok)-0.5*v(pin))*(v(pin) gt 1.0)-1m
 meas tran bgok_on_v find v(pin) when high=0 rise=1
 let ibend = vib#branch[length(vib#branch)-1]
-let dead = (high gt 0)*(vib#branch lt 0.5*ibend)
+let iref = ibend*(ibend gt 0.25e-6) + (ibend le 0.25e-6)
+let dead = (high gt 0)*(vib#branch lt 0.5*iref)
 let bgok_dead_bias = vecmax(dead)
 let istart_ua = vistart#branch[length(vistart#branch)-1]*1e6
 print vbg_v bgok_dead_bias istart_ua
@@ -77,7 +80,8 @@ tran 0.2u $&tstop 0 2u uic
 let high = (v(bgok)-0.5*v(pin))*(v(pin) gt 1.0)-1m
 meas tran slow_bgok_on_v find v(pin) when high=0 rise=1
 let ibend = vib#branch[length(vib#branch)-1]
-let dead = (high gt 0)*(vib#branch lt 0.5*ibend)
+let iref = ibend*(ibend gt 0.25e-6) + (ibend le 0.25e-6)
+let dead = (high gt 0)*(vib#branch lt 0.5*iref)
 let slow_dead_bias = vecmax(dead)
 let slow_vbg_v = v(vbg)[length(v(vbg))-1]
 print slow_dead_bias slow_vbg_v
@@ -90,7 +94,8 @@ tran 0.1u $&tstop 0 1u uic
 let high = (v(bgok)-0.5*v(pin))*(v(pin) gt 1.0)-1m
 meas tran pause_bgok_on_v find v(pin) when high=0 rise=1
 let ibend = vib#branch[length(vib#branch)-1]
-let dead = (high gt 0)*(vib#branch lt 0.5*ibend)
+let iref = ibend*(ibend gt 0.25e-6) + (ibend le 0.25e-6)
+let dead = (high gt 0)*(vib#branch lt 0.5*iref)
 let pause_dead_bias = vecmax(dead)
 let pause_vbg_v = v(vbg)[length(v(vbg))-1]
 print pause_dead_bias pause_vbg_v

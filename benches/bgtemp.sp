@@ -1,5 +1,4 @@
 bgtemp: bandgap closed loop from a cold rail, vbg and leg currents, vbg over -40 to 125 C
-.param vdd=3.3
 .include benches/fixture.inc
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 

@@ -1,5 +1,4 @@
 biascell: bias cell from a cold rail, kicked on bs, unit currents on nb and pb
-.param vdd=3.3
 .include benches/fixture.inc
 .options method=gear reltol=1e-4
 

@@ -5,7 +5,7 @@
 * nb belongs to the fixed port list and is not used here
 
 * tail, one pb unit
-* keeps 0.62 V across it at a 2.5 V rail, slow -40 C, inputs at 1.09 V
+* keeps 0.66 V across it at a 2.5 V rail, slow -40 C, inputs at vbg (1.044 V), by op
 xtail tail pb VDD VDD sg13_hv_pmos w=2u l=5u ng=1
 
 * input pair, own well tied to tail

@@ -19,7 +19,8 @@ xreqn_p  request_n request VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 * charge path
 * the current (VDD - v(cap))/R follows the rail as the Schmitt threshold does, so the delay
 * R C ln(VDD/(VDD - VH)) holds over the rail; rppd moves it by only +170 ppm/K
-* 3.78 MOhm (7350 squares) and 5.0 pF: RC 19 us, 20 us at 2.83 V with VH about 0.65 VDD
+* 3.78 MOhm (73 segments of 100 um at 0.5 um, 7350 um and about 14500 squares) and 5.0 pF:
+* RC 19 us, 20 us at 2.83 V with VH about 0.65 VDD
 xcharge top request VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 xres top cap VSS rppd w=0.5u l=100u b=72
 xcap cap VSS cap_cmim w=58u l=58u

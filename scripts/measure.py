@@ -224,11 +224,14 @@ def step(waves):
 
 
 def dip(waves):
-    """Each dip is a fall of the source below its top and a return; one that resets must hold nRST low 10..40 us."""
+    """Each dip is a fall of the source below its top and a return; one that resets must hold nRST low 10..40 us.
+
+    A reset that is not released before the next dip, or the end, has no delay to print and counts as stuck.
+    """
     time, source, rail, nrst = need(waves, "time", "v(src)", "v(pin)", "v(nrst)")
     top = float(source.max())
     reached = first_time(time, source >= top - 1e-3)
-    figures, runts, start = [], 0, reached
+    figures, runts, stuck, start = [], 0, 0, reached
     while True:
         leaves = first_time(time, source < top - 1e-3, start)
         if leaves is None:
@@ -246,10 +249,12 @@ def dip(waves):
                 released = crossing(time, nrst - 0.5 * rail, 0.0, "up", back, stop)
                 if released is not None:
                     figures.append(("dip_delay_us", 1e6 * (released - back)))
+                else:
+                    stuck += 1
             elif share.min() < HIGH_SHARE:
                 runts += 1
         start = back
-    return figures + [("dip_runts", runts)]
+    return figures + [("dip_runts", runts), ("dip_stuck", stuck)]
 
 
 BENCHES = {"ramp": ramp, "drop": drop, "idd": idd, "cycle": cycle, "step": step, "dip": dip}

@@ -225,3 +225,11 @@ def test_dip_delays_in_both_orders_and_runts():
     found = figures(measure.dip(dip_waves([("runt", 0.5), ("low", 20e-6)])))
     assert found["dip_runts"] == [1]
     assert found["dip_delay_us"] == [pytest.approx(20, abs=0.1)]
+    assert found["dip_stuck"] == [0]
+
+
+def test_dip_reset_never_released_counts_as_stuck():
+    found = figures(measure.dip(dip_waves([("low", 100e-6), ("low", 20e-6)])))
+    assert found["dip_stuck"] == [1]
+    assert "dip_delay_us" not in found
+    assert found["dip_runts"] == [0]

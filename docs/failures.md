@@ -95,3 +95,9 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
 
 - **Bench refused at corner lists.** The timer and divider decks never used {vdd}, so the
   sign-off command could not tell them apart by corner. Each now has a phase at {vdd}.
+- **A dead bias cell read as live in bgstart.** The dead-bias flag compared the probe with
+  half of its own final current, so a cell that never started would have given 0. A final
+  current under half a unit (0.25 uA) now counts as dead throughout. Found by reading.
+- **A dip reset that never releases printed nothing.** The dip measure printed a delay only
+  for a release it found, so a stuck reset left no figure. It now counts such dips as
+  dip_stuck, a row of its own at 0. Found by reading.
