@@ -124,7 +124,8 @@ Second round
      - medium
      - rel_timer latches the reset request when run falls and holds done low
        and its discharge on until the capacitor is near VSS.
-     - bench timer (20 ns glitch); bench dip; rows dip_delay and dip_runt
+     - bench timer (20 ns glitch); bench dip; rows dip_delay, dip_runt and
+       dip_stuck
    * - S4
      - With a 1.5 uA tail and 1 uA in the second stage the amplifier can't
        give both p2 at twice its UGF and a low offset.

@@ -29,7 +29,8 @@ the rail itself.
 The bandgap loop's amplifier drives the core through an nMOS transconductor into a pMOS
 diode, so the core's gate line pg follows the rail on fast edges and the core current
 holds through a 1 us drop or step. bgok is high only when the core current, the bias
-current and the rail (about 2.1 V) are all up, so a dead reference always means reset.
+current and the rail (about 2.1 V) are all up, so a reference whose currents have not
+started holds nRST low.
 
 | block | file | what it is | current (tt, 27 C, 3.3 V) |
 |---|---|---|---|
@@ -49,9 +50,10 @@ is released. ip/tinyrailwatch.sp wires the leaves (VDD VSS NRST) with estimated 
 ## Results
 
 Every figure below comes from `signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on
-a clean clone of commit 3589027, on the schematic (no block is drawn yet). It ended
-SIGNOFF OPEN, 24 of 26 spec items met, with the two misses in signoff/pending; the whole
-of .ci/run took about 8 minutes, 424 s of it in the spec check. "tt" is the typical corner
+a clean clone of commit dd49c97, on the schematic (no block is drawn yet). It ended
+SIGNOFF OPEN, 25 of 27 spec items met, with the two misses in signoff/pending; the whole
+of .ci/run took under 9 minutes, 426 s of it in the spec check. Its figures are the same
+as those of the run of 3589027 before it; dd49c97 added the row dip_stuck. "tt" is the typical corner
 over its rows' temperatures and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs
 passives and HBTs) and fast (ff, 3.6 V, 125 C, bcs), each also at -40, 27 and 125 C where
 the row says so.
@@ -83,6 +85,7 @@ Rows of our own, from the design review and the block budgets:
 | step_hold, nRST share of the rail through 1 us steps 3.0 to 3.6 V | at least 0.9 | 0.9998 | 0.9997 | met |
 | dip_delay, release delay after a short dip | 10 to 40 us | 19.8 us | 16.0 to 24.8 us | met |
 | dip_runt, runts on nRST after short dips | 0 | 0 | 0 | met |
+| dip_stuck, dip resets not released before the next dip | 0 | 0 | 0 | met |
 | amp_gain, bandgap amplifier A0 | at least 80 dB | 101.9 dB | 99.0 dB | met |
 | bias_start, bias cell start after a kick | at most 10 us | 3.6 us | 4.1 us | met |
 | vbg_span, vbg from -40 to 125 C | at most 10 mV | 1.5 mV | 4.3 mV | met |
