@@ -93,6 +93,12 @@ Rows of our own, from the design review and the block budgets:
 | comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.26, 0.31 us | 0.28, 0.36 us | met |
 | timer_glitch, delay after a 20 ns run pulse | 10 to 40 us | 19.8 us | 16.3 to 24.0 us | met |
 
+Of the five dips to 2.6 V in bench dip (0.1 us edges), the 2 and 5 us ones reset with a
+whole release delay, and the 0.2, 0.5 and 1 us ones left nRST high, so at tt a dip to
+2.6 V is seen once it lasts somewhere between 1 and 2 us (`signoff sim` of dip at tt on
+the sources of dd49c97). No row of the specification sets a shortest dip; the drop row
+asks for nRST low within 5 us of a 1 us fall that stays down.
+
 The bandgap settles at 1.044 V (bench bgtemp, tt) and the bandgap loop crosses unity gain
 at 160 to 250 kHz over corners and rails (bench bgloop); both come from `signoff sim` on
 commit 7b887f1. At tt the falling threshold sits 9 to
