@@ -18,10 +18,10 @@ vsrc src 0 pwl(0 0 {tone} {vpause} {ttwo} {vpause} {tup} {vdd} {tstop} {vdd})
 xfeed src pin 0 rail_feed
 
 * bandgap blocks, wired as in the top
-xbias  pin 0 bs nb pb        bias
+xbias  pin 0 bs nb pb pa     bias
 xcore  pin 0 ctl pg va vb vbg bg_core
-xamp   pin 0 va vb ctl nb pb bg_amp
-xstart vstart 0 pg ctl pb bs bgok bg_start
+xamp   pin 0 va vb ctl nb pa kick bg_amp
+xstart vstart 0 pg ctl pb bs bgok kick bg_start
 
 * bg_start's own rail current
 vistart pin vstart 0
@@ -36,7 +36,9 @@ cw_va   va   0 4f
 cw_vb   vb   0 4f
 cw_vbg  vbg  0 12f
 cw_nb   nb   0 15f
-cw_pb   pb   0 15f
+cw_pb   pb   0 8f
+cw_pa   pa   0 12f
+cw_kick kick 0 6f
 cw_bs   bs   0 4f
 cw_bgok bgok 0 6f
 

@@ -7,8 +7,8 @@ vsrc src 0 pwl(0 0 10u {vdd})
 xfeed src vdd 0 rail_feed
 
 * bias, amplifier and core as in the top
-xbias vdd 0 bs nb pb bias
-xamp vdd 0 va vb ctl nb pb bg_amp
+xbias vdd 0 bs nb pb pa bias
+xamp vdd 0 va vb ctl nb pa 0 bg_amp
 xcore vdd 0 ctl pg va vb vbg bg_core
 cw_pg pg 0 8f
 cw_ctl ctl 0 6f
@@ -16,7 +16,8 @@ cw_va va 0 4f
 cw_vb vb 0 4f
 cw_vbg vbg 0 12f
 cw_nb nb 0 15f
-cw_pb pb 0 15f
+cw_pb pb 0 8f
+cw_pa pa 0 12f
 cw_bs bs 0 4f
 
 * kicks in place of the start-up

@@ -6,7 +6,7 @@ biascell: bias cell from a cold rail, kicked on bs, unit currents on nb and pb
 vsrc src 0 pwl(0 0 10u {vdd})
 xfeed src vdd 0 rail_feed
 vcell vdd vddb 0
-xbias vddb 0 bs nb pb bias
+xbias vddb 0 bs nb pb pa bias
 
 * hold pb at the rail until 25 us
 * The ramp alone often starts the cell through its capacitances. Holding it off first makes
@@ -19,29 +19,32 @@ xhold pb hold vdd vdd sg13_hv_pmos w=2u l=0.45u
 ikick bs 0 pwl(0 0 30u 0 30.2u 0.1u 35u 0.1u 35.2u 0)
 
 * unit devices at mid-rail, and the gates of the other users
+* pb carries the start-up's three sense units; pa the amplifier's six and the comparator's two
 vmid mid 0 {vdd/2}
 vtn tn mid 0
 vtp tp mid 0
 xtn tn nb 0 0 sg13_hv_nmos w=1u l=5u
-xtp tp pb vdd vdd sg13_hv_pmos w=2u l=5u
+xtp tp pa vdd vdd sg13_hv_pmos w=2u l=5u
 xln1 mid nb 0 0 sg13_hv_nmos w=1u l=5u
 xln2 mid nb 0 0 sg13_hv_nmos w=1u l=5u
 xln3 mid nb 0 0 sg13_hv_nmos w=1u l=5u
-xlp1 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
-xlp2 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
-xlp3 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
-xlp4 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
-xlp5 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
-xlp6 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
-xlp7 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
-xlp8 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
-xlp9 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
+xlb1 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
+xlb2 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
+xlb3 mid pb vdd vdd sg13_hv_pmos w=2u l=5u
+xlp1 mid pa vdd vdd sg13_hv_pmos w=2u l=5u
+xlp2 mid pa vdd vdd sg13_hv_pmos w=2u l=5u
+xlp3 mid pa vdd vdd sg13_hv_pmos w=2u l=5u
+xlp4 mid pa vdd vdd sg13_hv_pmos w=2u l=5u
+xlp5 mid pa vdd vdd sg13_hv_pmos w=2u l=5u
+xlp6 mid pa vdd vdd sg13_hv_pmos w=2u l=5u
+xlp7 mid pa vdd vdd sg13_hv_pmos w=2u l=5u
 cw_nb nb 0 15f
-cw_pb pb 0 15f
+cw_pb pb 0 8f
+cw_pa pa 0 12f
 cw_bs bs 0 4f
 
 .control
-save i(vtn) i(vtp) i(vcell) v(pb) v(nb)
+save i(vtn) i(vtp) i(vcell) v(pb) v(pa) v(nb)
 tran 20n 100u 0 0.2u
 
 * after the hold, before the kick, then 60 us after the kick

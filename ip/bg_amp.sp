@@ -1,21 +1,30 @@
 * bg_amp: two-stage Miller amplifier of the bandgap loop
-.subckt bg_amp VDD VSS inp inn out nb pb
+.subckt bg_amp VDD VSS inp inn out nb pb hold
 
-* nb is not used: both current sources are pMOS units on pb
+* pb is the bias cell's copy pa; nb sets the start-up pull on o1
 
 * tail, one bias unit
 xmpt tail pb VDD VDD sg13_hv_pmos w=2u l=5u
 
-* input pair, weak inversion, wells on the tail
+* input pair, weak inversion, wells on VDD
+* A well on the tail puts its junction on that node, and the tail current then has to lift it
+* by 0.8 V as the inputs rise from a dead core: 2 us of a dead first stage at slow -40 C.
 * inp drives the side whose drain is the first-stage output, so out rises with inp
 * 0.25 uA a side, 3.1 nA/um at L 5u, gm/ID 22.6 (pmos_L5u table)
-xmpa o1 inp tail tail sg13_hv_pmos w=80u l=5u
-xmpb d1 inn tail tail sg13_hv_pmos w=80u l=5u
+xmpa o1 inp tail VDD sg13_hv_pmos w=80u l=5u
+xmpb d1 inn tail VDD sg13_hv_pmos w=80u l=5u
 
 * mirror load
 * 12.5 nA/um at L 8u, gm/ID 21 (nmos_L8u table)
 xmna d1 d1 VSS VSS sg13_hv_nmos w=20u l=8u
 xmnb o1 d1 VSS VSS sg13_hv_nmos w=20u l=8u
+
+* start-up pull on o1, two nb units while hold is high
+* With the core dead the pair sees no sign and o1 drifts up with out through Cc, so the second
+* stage sinks the start-up kick. A limited pull, rather than a short to VSS, keeps o1 near its
+* working level, so the Miller loop does not have to recharge Cc once the kick ends.
+xmhold o1 hold hs VSS sg13_hv_nmos w=1u l=0.45u
+xmhs hs nb VSS VSS sg13_hv_nmos w=2u l=5u
 
 * second stage, ten units in weak inversion
 * 0.25 uA each, 31 nA/um at L 1u, gm/ID 26.8 (nmos_L1u table), gm2 about 66 uS
@@ -41,7 +50,7 @@ xmpl5 out pb VDD VDD sg13_hv_pmos w=2u l=5u
 * compensation, Rz (one rppd unit) and Cc = 1.68 pF
 * Rz is the same rppd unit as the bias cell's R_B, so gm2 Rz is a resistor ratio.
 xrz o1 z VSS rppd w=1u l=52u
-xcc z out cap_cmim w=33.5u l=33.5u
+xcc z out cap_cmim w=37.5u l=37.5u
 
 * output load, 5.9 pF
 * out drives the core's transconductor gate and is held against VSS, where the Miller loop

@@ -1,6 +1,6 @@
 * bg_start: bandgap and bias start-up, bgok flag
 
-.subckt bg_start VDD VSS pg ctl pb bs bgok
+.subckt bg_start VDD VSS pg ctl pb bs bgok kick
 
 * reference current
 * 29.6 MOhm (rhigh 1360 ohm/sq, 0.46 um effective width) sets I0 = 86 nA at 3.3 V, 50 nA at 2.1 V
@@ -34,10 +34,11 @@ xcbg bg VSS cap_cmim w=8u l=8u
 * Sources 3.5 to 4.3 uA (tt, 3.0 to 3.3 V) into ctl, the amplifier's output, so the
 * core's transconductor turns on. It ends once the core current passes the kick threshold
 * and the loop takes over.
-xpkc kc ck VDD VDD sg13_hv_pmos w=1u l=20u
-xnkc kc ck VSS VSS sg13_hv_nmos w=1u l=20u
-xpkn kn kc VDD VDD sg13_hv_pmos w=1u l=20u
-xnkn kn kc VSS VSS sg13_hv_nmos w=1u l=20u
+* kick is high while it runs and holds the amplifier's first-stage output low
+xpkc kick ck VDD VDD sg13_hv_pmos w=1u l=20u
+xnkc kick ck VSS VSS sg13_hv_nmos w=1u l=20u
+xpkn kn kick VDD VDD sg13_hv_pmos w=1u l=20u
+xnkn kn kick VSS VSS sg13_hv_nmos w=1u l=20u
 xkc  ctl kn VDD VDD sg13_hv_pmos w=1u l=20u
 
 * bias kick
@@ -78,7 +79,6 @@ xno bgok ng VSS VSS sg13_hv_nmos w=1u l=0.5u
 cw_n0 n0 VSS 6f
 cw_ck ck VSS 2f
 cw_bk bk VSS 2f
-cw_kc kc VSS 2f
 cw_kn kn VSS 2f
 cw_kb kb VSS 2f
 

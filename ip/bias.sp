@@ -1,5 +1,5 @@
 * bias: weak-inversion delta-VGS/R reference, K = 8
-.subckt bias VDD VSS bs nb pb
+.subckt bias VDD VSS bs nb pb pa
 
 * pMOS mirror, 0.235 uA a side
 * L is trimmed so that a unit pMOS on pb with its drain at mid-rail sources 0.5 uA.
@@ -47,6 +47,13 @@ xrb19 rb18 VSS VSS rppd w=1u l=52u
 * xmp3 is a little longer than a unit to undo its larger drain voltage.
 xmp3 nb pb VDD VDD sg13_hv_pmos w=2u l=5.08u
 xmn3 nb nb VSS VSS sg13_hv_nmos w=1u l=5u
+
+* pa, a copy of pb for the amplifier and the comparator
+* The start-up kick into bs then moves only this cell's gates and the start-up's senses on pb,
+* about a fifth of the gate area, so pb settles in a fraction of the time. pa follows once nb
+* carries its 0.5 uA; its diode is a pb unit of those blocks, so each unit sources 0.5 uA.
+xmn4 pa nb VSS VSS sg13_hv_nmos w=1u l=5u
+xmp4 pa pa VDD VDD sg13_hv_pmos w=2u l=5u
 
 * wire loads
 cw_ng ng VSS 4f

@@ -3,14 +3,14 @@
 .subckt tinyrailwatch VDD VSS NRST
 
 * bandgap reference
-xbias     VDD VSS bs nb pb          bias
+xbias     VDD VSS bs nb pb pa       bias
 xcore     VDD VSS ctl pg va vb vbg  bg_core
-xamp      VDD VSS va vb ctl nb pb   bg_amp
-xstart    VDD VSS pg ctl pb bs bgok bg_start
+xamp      VDD VSS va vb ctl nb pa kick bg_amp
+xstart    VDD VSS pg ctl pb bs bgok kick bg_start
 
 * rail sense
 xdiv      VDD VSS tap hys           rail_div
-xcomp     VDD VSS tap vbg good nb pb comp
+xcomp     VDD VSS tap vbg good nb pa comp
 
 * reset sequencing
 xtimer    VDD VSS run done          rel_timer
@@ -23,7 +23,9 @@ cw_va   va   VSS 4f
 cw_vb   vb   VSS 4f
 cw_vbg  vbg  VSS 12f
 cw_nb   nb   VSS 15f
-cw_pb   pb   VSS 15f
+cw_pb   pb   VSS 8f
+cw_pa   pa   VSS 12f
+cw_kick kick VSS 6f
 cw_bs   bs   VSS 4f
 cw_bgok bgok VSS 6f
 cw_tap  tap  VSS 4f

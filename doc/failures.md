@@ -32,8 +32,24 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
   tolerance. The whole-monitor benches run with abstol = 1e-14 and chgtol = 1e-16.
 - **Start-up kick lost its grip.** With pg a diode line, a 2 I0 pull on pg moved the core
   current by a few percent only. The kick now sources about 4 uA into ctl. The 5 us ramp
-  at slow -40 C still settles in 12.3 us against 10 us, because the bias cell takes about
-  4 us to start after its kick begins; this row stays open.
+  at slow -40 C still settled in 12.3 us against 10 us after three attempts (stronger kick,
+  longer kick, kick on ctl); the next entry has the cause and the fourth attempt.
+- **Bandgap settled 12.3 us after 2.6 V at slow -40 C (fourth attempt).** Three causes
+  stacked up. The bias kick (about 16 nA there) had to pull about 0.75 pF of pMOS gates on
+  pb, so the amplifier's tail had no current until 9 us. With the core dead the amplifier's
+  inputs carry no sign, o1 rose with ctl through Cc, and the second stage sank the whole
+  kick, so ctl sat at 0.74 V for 4 us. Once the core ran, the pair's wells, tied to the tail,
+  had to be lifted 0.8 V by the tail current before the first stage could act, and ctl,
+  overshot to 1.6 V by a plain hold of o1 at VSS, slewed back at 0.1 V/us. Fixes: bg_amp
+  and comp run from pa, a copy of pb made from the bias cell's nb leg, so the kick moves
+  only the bias cell's and bg_start's gates; while the kick runs, two nb units pull o1 down
+  (a limited pull, so o1 stays near its working level and Cc keeps its charge); the pair's
+  wells sit on VDD, with Cc raised from 1.68 to 2.1 pF to win back the phase that this cost
+  (bg_pm at tt and 3.3 V fell from 62 to 52.5 degrees with the wells on VDD, and is 58
+  with the larger Cc). Debug runs of the ramp deck at slow -40 C on the 5 us ramp, one
+  change at a time: hold of o1 at VSS 13.7 us, limited pull 11.2 us, wells on VDD with no
+  hold 8.0 us, wells on VDD with the limited pull 5.6 us. `signoff sim` of every bench at
+  the three corners on the result: bg_settle_us at most 6.8 us (slow, 125 C).
 
 ## Bandgap core, amplifier and bias (benches bgtemp, ampol, biascell)
 
