@@ -2,7 +2,7 @@
 
 CONFIG   := signoff/tinyrailwatch.toml
 VENV     := build/venv
-PACKAGES := numpy scipy matplotlib pytest gdstk
+PACKAGES := numpy scipy matplotlib pytest gdstk klayout
 PYTHON   ?= python3
 
 # the project's Python packages live in a venv of the checkout once make setup has run
@@ -10,6 +10,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES  := ramp drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer
 CORNERS  := tt slow fast
 DEVICES  := nmos pmos
+DRAWN    := bg_core
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DEV    ?=
 L      ?=
@@ -17,14 +19,17 @@ BENCH  ?=
 CORNER ?= tt
 TEMP   ?=
 
-.PHONY: help setup tables sim cycle check test signoff layout model datasheet
+.PHONY: help setup tables sim cycle check test signoff layout layout-plots model datasheet tools crossings
 
 help:
 	@echo "make setup                              Python packages into $(VENV)"
 	@echo "make tables DEV=nmos|pmos L=<length>   gm/ID, gm/gds and ft table of sg13_hv"
 	@echo "make sim BENCH=<bench> CORNER=tt|slow|fast [TEMP=<C>]"
 	@echo "make cycle                              power cycle of the whole monitor at typical"
-	@echo "make check                              pytest, then the whole sign-off run"
+	@echo "make layout                             draw $(DRAWN), kit DRC and LVS, extraction, own rules"
+	@echo "make layout-plots                       PNG of each drawn block into doc/"
+	@echo "make crossings                          block benches and the cold ramp at the range crossings"
+	@echo "make check                              pytest, layout, then signoff run on each configuration"
 
 setup:
 	python3 -m venv $(VENV)
@@ -48,9 +53,44 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-check: test signoff
+check: test layout signoff
 
-layout model datasheet:
+# drawn blocks: GDS from the gdstk script, the kit's DRC and LVS, extraction with
+# selft = 0 kept on the HBTs, then our own LU.b and wide-metal spacing measure
+tools:
+	@command -v signoff >/dev/null || { echo "make layout: the signoff command is not installed" >&2; exit 2; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make layout: no ihp-sg13g2 kit under PDK_ROOT='$(PDK_ROOT)'" >&2; exit 2; }
+	@test -x "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE='$(PYTHON_EXE)' is not a Python with the klayout module" >&2; exit 2; }
+	@command -v klayout >/dev/null || { echo "make layout: klayout is not installed" >&2; exit 2; }
+
+layout: tools
+	@for block in $(DRAWN); do \
+	  echo "layout $$block"; \
+	  $(PYTHON) layout/$$block.py && \
+	  $(PYTHON) layout/check.py $$block && \
+	  signoff extract signoff/bandgap.toml $$block && \
+	  $(PYTHON) scripts/extracted.py $$block || exit 1; \
+	done
+	$(PYTHON) scripts/layout_rules.py $(DRAWN:%=build/layout/%.gds)
+
+layout-plots: tools
+	@for block in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py $$block || exit 1; done
+
+# crossings of the ranges, outside CI: each block's shortest bench, and the 5 us cold ramp at
+# the crossing's own temperature
+CROSSINGS       := ss_hot:125 ff_cold:-40 ff_low:125 ss_high:-40 ss_bcs:-40 ff_wcs:125
+CROSS_BENCHES   := biascell bgtemp ampol bgloop bgstart divider compdelay timer drop
+
+crossings:
+	@for entry in $(CROSSINGS); do \
+	  corner=$${entry%%:*}; temp=$${entry#*:}; \
+	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner || exit 1; \
+	  signoff sim crossings/crossings.toml ramp --corner $$corner --samples 0 \
+	    --at temp=$$temp --at tramp=5e-6 --out build/crossings/$$corner-ramp || exit 1; \
+	done
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

@@ -97,27 +97,14 @@ alter lsn = 1e6
 alter csp = 1
 alter csn = 1
 
-* operating point, supply current, and the zero of Rz and Cc
-* fz is printed as a magnitude; rz_gm2 above 1 puts it in the left half plane.
+* operating point and supply current
 op
 let op_vbg = v(vbg)
 let op_err = v(vb) - v(va)
 let iamp = i(vamp) * 1e6
-let gm2 = @n.xamp.xmcs1.nsg13_hv_nmos[gm] + @n.xamp.xmcs2.nsg13_hv_nmos[gm]
-let gm2 = gm2 + @n.xamp.xmcs3.nsg13_hv_nmos[gm] + @n.xamp.xmcs4.nsg13_hv_nmos[gm]
-let gm2 = gm2 + @n.xamp.xmcs5.nsg13_hv_nmos[gm] + @n.xamp.xmcs6.nsg13_hv_nmos[gm]
-let gm2 = gm2 + @n.xamp.xmcs7.nsg13_hv_nmos[gm] + @n.xamp.xmcs8.nsg13_hv_nmos[gm]
-let gm2 = gm2 + @n.xamp.xmcs9.nsg13_hv_nmos[gm] + @n.xamp.xmcs10.nsg13_hv_nmos[gm]
 set s_op_vbg = "$&op_vbg"
 set s_op_err = "$&op_err"
 set s_iamp = "$&iamp"
-let rz = @n.xamp.xrz.nr1[r_ac]
-let cc = @c.xamp.xcc.c1[capacitance]
-let rz_gm2 = rz * gm2
-let fz = 1 / (2 * pi * cc * abs(1 / gm2 - rz))
-set s_gm2 = "$&gm2"
-set s_rz_gm2 = "$&rz_gm2"
-set s_fz = "$&fz"
 
 * open-loop gain from inp to out; the drive sits on inn (vb), hence the sign
 alter vdrive acmag=1
@@ -143,10 +130,8 @@ if (ok_settled & ok_op)
   let p2_hz = fp2
   let p2_gain_hz = fp2_gain
   let amp_idd_ua = $s_iamp
-  let fz_hz = $s_fz
-  let rz_gm2 = $s_rz_gm2
-  let gm2_us = $s_gm2 * 1e6
-  print a0_db ugf_hz pm_deg p2_hz p2_gain_hz fz_hz rz_gm2 gm2_us amp_idd_ua
+  let p2_ugf = p2_gain_hz / ugf_hz
+  print a0_db ugf_hz pm_deg p2_hz p2_gain_hz p2_ugf amp_idd_ua
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-bgtemp: bandgap closed loop from a cold rail, vbg and leg currents, vbg over -40 to 125 C
+bgtemp: bandgap closed loop from a cold rail, vbg and core current, vbg over -40 to 125 C
 .include benches/fixture.inc
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
@@ -9,7 +9,8 @@ xfeed src vdd 0 rail_feed
 * bias, amplifier and core as in the top
 xbias vdd 0 bs nb pb pa bias
 xamp vdd 0 va vb ctl nb pa 0 bg_amp
-xcore vdd 0 ctl pg va vb vbg bg_core
+vcore vdd vddc 0
+xcore vddc 0 ctl pg va vb vbg bg_core
 cw_pg pg 0 8f
 cw_ctl ctl 0 6f
 cw_va va 0 4f
@@ -89,18 +90,14 @@ alterparam ns_e3 = $&tmp
 reset
 alter vsrc dc = rail
 
-* leg currents at the operating point
+* core current at the operating point: three legs, the pg diode and its transconductor
 op
 let op_vbg = v(vbg)
 let op_err = v(vb) - v(va)
-let ileg1 = abs(@n.xcore.xmp1.nsg13_hv_pmos[ids]) * 1e6
-let ileg2 = abs(@n.xcore.xmp2.nsg13_hv_pmos[ids]) * 1e6
-let ileg3 = abs(@n.xcore.xmp3.nsg13_hv_pmos[ids]) * 1e6
+let icore = i(vcore) * 1e6
 set s_op_vbg = "$&op_vbg"
 set s_op_err = "$&op_err"
-set s_leg1 = "$&ileg1"
-set s_leg2 = "$&ileg2"
-set s_leg3 = "$&ileg3"
+set s_core = "$&icore"
 
 * vbg from the run's temperature out to both ends, 1 C steps
 set s_hmax = "$s_op_vbg"
@@ -153,10 +150,8 @@ if (ok_settled & ok_op & ok_sweep)
   let vbg_125_v = $s_hend
   let vbg_drift_mv = (vbg_125_v - vbg_m40_v) * 1e3
   let vbg_span_mv = (vmax - vmin) * 1e3
-  let ileg1_ua = $s_leg1
-  let ileg2_ua = $s_leg2
-  let ileg3_ua = $s_leg3
-  print vbg_v vbg_m40_v vbg_125_v vbg_drift_mv vbg_span_mv ileg1_ua ileg2_ua ileg3_ua
+  let core_ua = $s_core
+  print vbg_v vbg_m40_v vbg_125_v vbg_drift_mv vbg_span_mv core_ua
 end
 .endc
 .end

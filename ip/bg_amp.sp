@@ -47,7 +47,7 @@ xmpl3 out pb VDD VDD sg13_hv_pmos w=2u l=5u
 xmpl4 out pb VDD VDD sg13_hv_pmos w=2u l=5u
 xmpl5 out pb VDD VDD sg13_hv_pmos w=2u l=5u
 
-* compensation, Rz (one rppd unit) and Cc = 1.68 pF
+* compensation, Rz (one rppd unit) and Cc = 2.1 pF
 * Rz is the same rppd unit as the bias cell's R_B, so gm2 Rz is a resistor ratio.
 xrz o1 z VSS rppd w=1u l=52u
 xcc z out cap_cmim w=37.5u l=37.5u

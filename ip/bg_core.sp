@@ -150,8 +150,11 @@ xr2_31 r2_30 r2_31 VSS rppd w=1u l=52u
 xr2_32a r2_31 e3 VSS rppd w=1u l=52u
 xr2_32b r2_31 e3 VSS rppd w=1u l=52u
 
-* wire loads
-cw_e2 e2 VSS 4f
-cw_e3 e3 VSS 4f
+* layout dummies, shorted: pMOS row ends, npn13G2 array centre, rppd row ends
+xdummy_mp1 VDD VDD VDD VDD sg13_hv_pmos w=15u l=10u
+xdummy_mp2 VDD VDD VDD VDD sg13_hv_pmos w=15u l=10u
+xdummy_q VSS VSS VSS VSS npn13G2 selft=0
+xdummy_r1 VSS VSS VSS rppd w=1u l=52u
+xdummy_r2 VSS VSS VSS rppd w=1u l=52u
 
 .ends bg_core
