@@ -10,7 +10,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES  := ramp drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer
 CORNERS  := tt slow fast
 DEVICES  := nmos pmos
-DRAWN    := bg_core
+DRAWN    := bg_core bg_amp
+# drawn blocks with npn13G2 units, whose extracted netlist gets selft = 0
+HBT_DRAWN := bg_core
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DEV    ?=
@@ -19,7 +21,7 @@ BENCH  ?=
 CORNER ?= tt
 TEMP   ?=
 
-.PHONY: help setup tables sim cycle check test signoff layout layout-plots model datasheet tools crossings
+.PHONY: help setup tables sim cycle check test signoff layout layout-plots model datasheet tools crossings mismatch
 
 help:
 	@echo "make setup                              Python packages into $(VENV)"
@@ -29,6 +31,7 @@ help:
 	@echo "make layout                             draw $(DRAWN), kit DRC and LVS, extraction, own rules"
 	@echo "make layout-plots                       PNG of each drawn block into doc/"
 	@echo "make crossings                          block benches and the cold ramp at the range crossings"
+	@echo "make mismatch                           30 mismatch samples of the ramp bench at slow and fast"
 	@echo "make check                              pytest, layout, then signoff run on each configuration"
 
 setup:
@@ -71,7 +74,8 @@ layout: tools
 	  $(PYTHON) layout/$$block.py && \
 	  $(PYTHON) layout/check.py $$block && \
 	  signoff extract signoff/bandgap.toml $$block && \
-	  $(PYTHON) scripts/extracted.py $$block || exit 1; \
+	  { case " $(HBT_DRAWN) " in *" $$block "*) $(PYTHON) scripts/extracted.py $$block;; esac; } \
+	  || exit 1; \
 	done
 	$(PYTHON) scripts/layout_rules.py $(DRAWN:%=build/layout/%.gds)
 
@@ -90,6 +94,12 @@ crossings:
 	    --out build/crossings/$$corner || exit 1; \
 	  signoff sim crossings/crossings.toml ramp --corner $$corner --samples 0 \
 	    --at temp=$$temp --at tramp=5e-6 --out build/crossings/$$corner-ramp || exit 1; \
+	done
+
+# the 30-sample mismatch run of the ramp bench at the slow and fast corners, outside CI
+mismatch:
+	@for corner in slow fast; do \
+	  signoff sim $(CONFIG) ramp --corner $$corner --samples 30 --out build/mismatch/$$corner || exit 1; \
 	done
 
 model datasheet:

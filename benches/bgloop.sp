@@ -1,6 +1,10 @@
 bgloop: bandgap loop gain, broken at the amplifier output by a two-injection probe
 .include benches/fixture.inc
 .options method=gear reltol=1e-4 abstol=1e-14
+* KLU: with both drawn blocks extracted, Sparse 1.3 calls the matrix singular at the
+* nodesets and the op falls back to a pseudo-transient that leaves the start-up's 30 MOhm
+* reference unsettled (2.6% off the rail current at 2.6 V); KLU solves it from the nodesets.
+.options klu
 
 .param tup=50u
 .param tstop=150u

@@ -2,6 +2,9 @@
 .include benches/fixture.inc
 
 .options method=gear reltol=1e-4
+* KLU: at ss MOS, best-case rhigh and -40 C, Sparse 1.3 found the 2 x 166 rhigh string's
+* matrix singular, and the fallback pseudo-transient ran for over 10 minutes (make crossings)
+.options klu
 
 * rail through its feed
 vsrc src 0 3.3

@@ -2,23 +2,25 @@ Design review
 =============
 
 The plan was reviewed twice by reading and hand calculation, before any block was
-simulated. Each finding below is a case that the plan as first written would fail,
-the fix that the design now carries, and the bench or test that shows it. The
-status of each against the latest sign-off run is kept in the review status table
-(Review status, Findings).
+simulated, and a third time once the whole monitor ran at every corner (by running the
+benches and reading their waveforms). Each finding below is a case that the plan or the
+design as it then stood would fail, the fix that the design now carries, the bench, row or
+test that covers it, and its status. Figures in a status come from the run that the
+status names; "README, Results" points to the results table there, which names its run.
 
 First round
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 28 7 24 16 20
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - R1
      - The npn13G2 bandgap settles near 1.09 V at its zero-TC point, not 1.2 V.
        Taps set for 1.2 V put the falling threshold at 2.5 V.
@@ -26,12 +28,14 @@ First round
      - Find the zero-TC point of bg_core by a temperature sweep first, then
        set R2/R1 and the divider taps (vbg/2.75 and vbg/2.83) from it.
      - bench bgtemp at three corners; rows vfall, vrise
+     - met. The core's zero-TC point came out at 1.044 V and the divider was retargeted to it (63 of 166 units); vfall and vrise met at every corner (README, Results)
    * - R2
      - Each npn13G2 instance has its own 10% area sigma, so a 1:8 pair gives
        about 55 mV sigma at the rail and the mismatch row fails.
      - high
      - Q1, Q2 and Q3 are 8, 64 and 8 separate Nx = 1 instances.
      - row vfall_mc (30 samples)
+     - met. 8, 64 and 8 separate instances in a 9 x 9 common-centroid array; vfall_mc met on the extracted core (README, Results)
    * - R3
      - A start-up that watches vbg lets go at picoamps; the core regrows over
        milliseconds and bgok is high on a dead core.
@@ -40,6 +44,7 @@ First round
        reference and kick until it reaches about 40%; bgok also needs a crude
        rail detector.
      - bench bgstart from the zero state; rows bg_start and nrst_low
+     - met. bg_start senses core current, bias current and rail; bg_start met at every corner after T1 and T2 (README, Results)
    * - R4
      - An amplifier biased from pg loads its own second stage with a diode,
        so its gain falls to about 45 dB.
@@ -47,6 +52,7 @@ First round
      - A separate weak-inversion bias cell with an rppd resistor feeds
        bg_amp and comp.
      - bench ampol (A0); row bg_pm
+     - met. A separate bias cell feeds bg_amp and comp; amp_gain met (README, Results)
    * - R5
      - A 1 us drop can collapse the core, since Cc ties pg to ground and pg
        lags the rail; vbg sags under the tap and good stays high.
@@ -55,6 +61,7 @@ First round
        The amplifier now drives an nMOS transconductor into a pMOS diode whose
        gate line is pg, so pg follows the rail and the core current holds.
      - row drop, with the core current dip printed by the drop bench
+     - met. The first cut collapsed (dip 100%, 9.8 us; Design failures, Whole monitor); with the diode line the drop row is met (README, Results)
    * - R6
      - The phase budget had no room for the vb pole and the mirror doublet:
        26 to 45 degrees.
@@ -62,6 +69,7 @@ First round
      - p2 at twice the amplifier's own unity-gain frequency, about three times
        the loop's; loop unity gain 300 to 500 kHz.
      - bench ampol (UGF, p2); row bg_pm
+     - met. bg_pm met on the extracted core and amplifier at 2.6 to 3.6 V (README, Results)
    * - R7
      - A PTAT charge current with a rail-tracking Schmitt gives a 9.5 us release
        at fast 125 C.
@@ -69,11 +77,13 @@ First round
      - The timer current follows the Schmitt threshold's rail dependence and
        not temperature.
      - bench timer; row delay
+     - met. The capacitor charges through an rppd from the rail; delay met (README, Results)
    * - R8
      - Slow ramps end to end take 12 to 90 minutes of CI.
      - medium
      - The ramp bench is slow only between 2.55 and 3.0 V.
      - CI time per bench in the README
+     - met. CI time per part in the README
    * - R9
      - va on the non-inverting input makes the loop positive and the bandgap
        latches.
@@ -82,6 +92,7 @@ First round
        transconductor into the core inverts once more, so the top wires
        inp = va and inn = vb.
      - row bg_pm (sign and margin)
+     - met. The loop is negative; bg_pm reads its margin at every corner
    * - R10
      - The HBT saturation-current corner alone moves vbg by about 20 mV at the
        rail, against 16 mV budgeted for all of vbg.
@@ -89,19 +100,21 @@ First round
      - Budget 25 mV for vbg over corners and temperature; the stretch row is
        at risk.
      - row vfall over corners and temperatures
+     - met. vfall spread over corners and temperatures within the row (README, Results)
 
 Second round
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 28 7 24 16 20
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - S1
      - A 1 us rail step from 3.0 to 3.6 V slews pg as an integrator referred to
        VSS; the core current overshoots, vbg rises over the tap and nRST drops
@@ -110,6 +123,7 @@ Second round
      - The same diode line on pg as for R5 keeps the core current through the
        step; a bench holds nRST high through 1 us steps between 3.0 and 3.6 V.
      - bench step; row step_hold
+     - fixed. The first cut reset (share -0.004); step_hold met (README, Results)
    * - S2
      - The start-up kick ends on core current alone, so a slow or paused ramp
        can leave the bias cell dead while bgok rises; the comparator is then
@@ -118,6 +132,7 @@ Second round
      - bg_start senses the bias current on pb too, kicks bs until it flows,
        and bgok needs bias current, core current and rail level.
      - bench bgstart (slow ramp and paused ramp)
+     - fixed. bgok needs bias, core and rail; bgok_dead_bias rows 0 at every corner
    * - S3
      - A dip just under the threshold makes good fall for tens of ns; the timer
        capacitor is not emptied, giving a runt reset or a short release.
@@ -126,6 +141,7 @@ Second round
        and its discharge on until the capacitor is near VSS.
      - bench timer (20 ns glitch); bench dip; rows dip_delay, dip_runt and
        dip_stuck
+     - fixed. rel_timer latches the request until its capacitor is empty; timer_glitch, dip rows met
    * - S4
      - With a 1.5 uA tail and 1 uA in the second stage the amplifier can't
        give both p2 at twice its UGF and a low offset.
@@ -133,3 +149,63 @@ Second round
      - The second stage takes about five times the tail current, with the
        input pair in weak inversion.
      - bench ampol; row vfall_mc
+     - fixed. Tail 0.5 uA, second stage 2.5 uA, pair in weak inversion; the amplifier's offset sigma came out at 0.64 mV in a 30-seed block run outside CI (above the 0.5 mV budget), and vfall_mc is met all the same
+
+Third round
+-----------
+
+Held once the whole monitor met its rows on the schematic at tt, slow and fast: the
+sign-off run's waveforms were read at the corners nearest each limit, and the plan for
+drawing the core was read against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 24 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Ramp bench, slow corner, -40 C, 5 us cold ramp: the amplifier has no tail
+       current yet, so Cc carries o1 up with ctl and the ten output units sink
+       the whole start-up kick; ctl sits at 0.73 V, the core waits, and vbg
+       settles 12.28 us after the rail passes 2.6 V (limit 10 us).
+     - high
+     - While the kick runs (bg_start's new port kick) an nMOS on o1, in series
+       with a two-unit nb sink, pulls o1 down with a limited current; the pair's
+       wells sit on VDD so the tail node need not lift a well, and Cc is 2.1 pF
+       for the margin that the wells cost.
+     - row bg_start (ramp, every corner, -40/27/125 C, both ramps)
+     - met; the fourth recorded attempt (Design failures, Whole monitor)
+       (README, Results)
+   * - T2
+     - The bias kick is I0/3, weakest at slow -40 C (about 16 nA), and it must
+       move about 161 um2 of pMOS gate on pb; pb settles 4.7 us after the rail
+       passes 2.6 V.
+     - medium
+     - The bias cell makes a copy pa of pb from its unused nb leg (an nMOS unit
+       into a pMOS diode); bg_amp and comp take pa, so the kick moves only the
+       bias cell's own gates and bg_start's. The bias senses stay on pb.
+     - rows bg_start and bias_start; bench biascell
+     - met (README, Results)
+   * - T3
+     - bgloop's operating point came from ngspice's transient fallback and was
+       accepted within 10% of the settled vbg, so the margin could be read off
+       the rest state.
+     - medium
+     - The op is solved from nodesets taken at the end of the cold-ramp
+       transient, and the bench prints nothing unless vbg and the rail current
+       agree with that end within 1 mV and 1%. With both blocks extracted the
+       op needs KLU (Design failures, Start-up).
+     - row bg_pm (bench bgloop, four rails, every corner)
+     - met (README, Results)
+   * - T4
+     - Two documentation folders, and the review status kept apart from the
+       review that the specification names.
+     - low
+     - One folder, doc/; the status column is in this table.
+     - reading
+     - done

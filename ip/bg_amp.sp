@@ -57,10 +57,16 @@ xcc z out cap_cmim w=37.5u l=37.5u
 * refers it. With gm2 it puts p2 near twice the UGF, as ampol reads it from the gain.
 xcl out VSS cap_cmim w=62.5u l=62.5u
 
-* wire loads
-cw_tail tail VSS 3f
-cw_d1 d1 VSS 3f
-cw_o1 o1 VSS 4f
-cw_z z VSS 2f
+* layout dummies, shorted: pair, mirror, second-stage and load row ends
+xdummy_pair1 VDD VDD VDD VDD sg13_hv_pmos w=20u l=5u
+xdummy_pair2 VDD VDD VDD VDD sg13_hv_pmos w=20u l=5u
+xdummy_pair3 VDD VDD VDD VDD sg13_hv_pmos w=20u l=5u
+xdummy_pair4 VDD VDD VDD VDD sg13_hv_pmos w=20u l=5u
+xdummy_mirror1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=8u
+xdummy_mirror2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=8u
+xdummy_cs1 VSS VSS VSS VSS sg13_hv_nmos w=8u l=1u
+xdummy_cs2 VSS VSS VSS VSS sg13_hv_nmos w=8u l=1u
+xdummy_load1 VDD VDD VDD VDD sg13_hv_pmos w=2u l=5u
+xdummy_load2 VDD VDD VDD VDD sg13_hv_pmos w=2u l=5u
 
 .ends bg_amp

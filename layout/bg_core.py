@@ -22,16 +22,11 @@ top = gdstk.Cell("bg_core")
 library = gdstk.Library("bg_core", unit=1e-6, precision=1e-9)
 
 
-def kit_cell(path):
-    """Read one PCell GDS and add its cells to the library."""
-    return kit.add_to_library(library, kit.read_cell(path)[0])
-
-
 # devices
-pmos_unit = kit_cell(kit.pcell("pmosHV", "pmos_hv_w15_l10", w="15u", l="10u", ng="1"))
-nmos_unit = kit_cell(kit.pcell("nmosHV", "nmos_hv_w3_l2", w="3u", l="2u", ng="1"))
-resistor_unit = kit_cell(kit.pcell("rppd", "rppd_w1_l52", w="1u", l="52u", b="0"))
-capacitor = kit_cell(kit.pcell("cmim", "cmim_w26_l26", w="26u", l="26u"))
+pmos_unit = kit.pcell_unit(library, "pmosHV", "pmos_hv_w15_l10", w="15u", l="10u", ng="1")
+nmos_unit = kit.pcell_unit(library, "nmosHV", "nmos_hv_w3_l2", w="3u", l="2u", ng="1")
+resistor_unit = kit.pcell_unit(library, "rppd", "rppd_w1_l52", w="1u", l="52u", b="0")
+capacitor = kit.pcell_unit(library, "cmim", "cmim_w26_l26", w="26u", l="26u")
 npn_cell = kit.add_to_library(library, kit.npn13g2()[0])
 
 # ---------------------------------------------------------------- VSS rail

@@ -227,6 +227,11 @@ def add_to_library(library, cell):
     return cell
 
 
+def pcell_unit(library, device, name, **parameters):
+    """One kit PCell made through KLayout, read and added to the library; returns its cell."""
+    return add_to_library(library, read_cell(pcell(device, name, **parameters))[0])
+
+
 def shapes(cell, name):
     """Bounding boxes ((x0, y0), (x1, y1)) of a cell's polygons on a named layer, flattened."""
     lay, dt = LAYERS[name]

@@ -79,6 +79,15 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
 - **Operating point found the dead state.** A ramp source reads 0 V at the op. The source
   is held at vdd and the op found by a transient, checked against the settled vbg.
 
+- **bgloop's operating point off its transient (T3, extracted blocks).** With bg_core and
+  bg_amp both simulated from their extracted netlists, Sparse 1.3 called the matrix
+  singular at the nodesets, gmin and source stepping failed, and the op fell back to a
+  pseudo-transient that left the start-up's 30 MOhm reference unsettled: at tt and 2.6 V
+  vbg agreed within 0.3 mV but the rail current was 2.6% off the transient's end, so the
+  bench rightly printed nothing, and at 3.0 V the fallback itself stopped. bgloop now
+  solves with KLU, which finds the op from the nodesets at once (vbg and current equal to
+  the transient's end to the printed digit).
+
 ## Comparator (bench compdelay)
 
 - **Dead comparator, 0.1 nA.** The input pair was written with gate and source swapped
@@ -106,6 +115,21 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
   the default abstol. The timer bench runs with abstol = 1e-10 and a 10 ns maximum step.
 - **Delay off target twice.** 22 to 23.5 us at first, 18 us after the Schmitt changes.
   The rppd's bends were retuned (b = 72).
+
+## Layout (make layout: bg_core, bg_amp)
+
+- **244 Metal1 spacing errors on the npn array's base wiring.** The kit's npn13G2 cell has
+  its base in two mirrored strips, either side of the emitter, and the first base wiring
+  did not allow for that. Both strips are now joined to one Metal1 bar beside the emitter.
+  The count is from the kit's DRC as the drawing helper reported it; that run was not kept.
+- **111 errors from contact arrays drawn twice.** Substrate ties that overlap (a row and
+  a column) each drew their own contacts, and the overlapping cuts broke the contact
+  rules. A tie now takes a box that limits its contacts to its own part.
+- **LVS read the schematic as empty.** The kit's LVS reader takes kit devices as CDL
+  elements (M, Q, R, C), not as the X calls of the SPICE schematic, and compared the
+  layout against nothing. layout/check.py writes a CDL copy with the element letters.
+- **npn13G2 size mismatch in LVS.** The deck measures the emitter (0.07 x 0.9 um); the
+  CDL copy now writes that size on each Q.
 
 ## Benches in general
 
