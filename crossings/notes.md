@@ -1,5 +1,5 @@
-- The first run of `make crossings` (sources of commit 02c6281 with bg_amp's drawing
-  and the bgloop KLU option not yet committed) stopped at ss_bcs: the divider bench's
+- The first run of `make crossings` (on the sources that became commit c40db05, before
+  the divider bench got KLU) stopped at ss_bcs: the divider bench's
   operating point failed (Sparse 1.3 found the two 166-unit rhigh strings' matrix
   singular at ss MOS, best-case rhigh, -40 C), and ngspice's pseudo-transient fallback
   ran for over 10 minutes until the run was stopped (exit code -15). Every other bench of
