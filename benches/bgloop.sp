@@ -184,6 +184,9 @@ if live
   let loop_dc_db = loop_db[0]
   let vbg_op_v = op1.vbg_op_v
   print vbg_op_v ugf_hz pm_deg loop_dc_db
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt loop_db loop_ph
 end
 .endc
 .end

@@ -99,7 +99,9 @@ set s_op_vbg = "$&op_vbg"
 set s_op_err = "$&op_err"
 set s_core = "$&icore"
 
-* vbg from the run's temperature out to both ends, 1 C steps
+* vbg from the run's temperature out to both ends, 1 C steps, written for the datasheet
+set wr_singlescale
+set wr_vecnames
 set s_hmax = "$s_op_vbg"
 set s_hmin = "$s_op_vbg"
 set s_hend = "$s_op_vbg"
@@ -118,6 +120,7 @@ if ($s_t0 lt 124.5)
   let tmp = v(vbg)[n]
   set s_hend = "$&tmp"
   set s_hsteps = "$&n"
+  wrdata vbg_hot.txt v(vbg)
 end
 if ($s_t0 gt -39.5)
   dc temp $s_t0 -40 -1
@@ -129,6 +132,7 @@ if ($s_t0 gt -39.5)
   let tmp = v(vbg)[n]
   set s_cend = "$&tmp"
   set s_csteps = "$&n"
+  wrdata vbg_cold.txt v(vbg)
 end
 let vmax = $s_hmax
 if ($s_cmax gt vmax)

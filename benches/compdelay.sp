@@ -2,6 +2,9 @@
 .include benches/fixture.inc
 
 .options method=gear reltol=1e-4
+* KLU: at -40 C Sparse 1.3 finds the rhigh string's matrix singular at the start, and
+* the run took 60 s at slow against 10 s at tt
+.options klu
 
 * rail: cold ramp to vdd, then down to 2.5 V at 60 us
 vsrc src 0 pwl(0 0 5u {vdd} 60u {vdd} 62u 2.5)
@@ -42,7 +45,9 @@ cpb pb 0 15f
 
 .control
 save v(step) v(tap) v(good) v(pin) i(vmeas)
-tran 5n 100u
+* 20 ns steps at most: the delays are near 0.3 us, and the 5 ns print step alone would
+* hold every step to 5 ns (121 s a run at slow)
+tran 5n 100u 0 20n
 * each delay is measured only when its edge happened
 meas tran goodhigh max v(good) from=40u to=50u
 meas tran goodlow min v(good) from=50u to=60u

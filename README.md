@@ -12,98 +12,140 @@ the rail itself.
 ## Block diagram
 
 ```
-            bs (kick)            nb, pb                 ctl                 pg (diode line)
- bg_start ─────────► bias ──────────────► bg_amp ─────────────► bg_core: gm ─► pMOS diode ─► legs
-    │  ▲  ▲ ctl kick, pg and pb sense        ▲ inp = va, inn = vb                              │ vbg
-    │  │  └──────────────────────────────────┼─────────────────────────────────────────────────┤
-    │  │                                     └──────── va, vb ─────────────────────────────────┤
-    │ bgok                                                                                      ▼
-    │                        rail_div ── tap ──────────────────────────────────────────► comp ── good ─┐
-    │                           ▲ hys                                                                   │
-    └───────────────────► rst_logic ◄──────────────────────────────────────────────────────────────────┘
-                             │  │ run = good AND bgok ──► rel_timer ── done ──► rst_logic
-                             │  └ hys = NOT good ──► rail_div
-                            nRST = run AND done (push-pull, 0 to VDD)
+            bs (kick)          nb, pb, pa (copy of pb)   ctl                 pg (diode line)
+ bg_start ─────────► bias ─────────────────► bg_amp ─────────────► bg_core: gm ─► pMOS diode ─► legs
+  │ ▲ ▲ ▲ ctl kick; kick ──► hold (o1 pull) ▲ inp = va, inn = vb                             │ vbg
+  │ │ │ └ pg and pb sense                   └──────── va, vb ────────────────────────────────┤
+  │ bgok                                                                                     ▼
+  │                        rail_div ── tap ──────────────────────────────────────────► comp ── good ─┐
+  │                           ▲ hys                                                   (nb, pa)       │
+  └───────────────────► rst_logic ◄──────────────────────────────────────────────────────────────────┘
+                           │  │ run = good AND bgok ──► rel_timer ── done ──► rst_logic
+                           │  └ hys = NOT good ──► rail_div
+                          nRST = run AND done (push-pull, 0 to VDD)
 ```
 
 The bandgap loop's amplifier drives the core through an nMOS transconductor into a pMOS
 diode, so the core's gate line pg follows the rail on fast edges and the core current
 holds through a 1 us drop or step. bgok is high only when the core current, the bias
 current and the rail (about 2.1 V) are all up, so a reference whose currents have not
-started holds nRST low.
+started holds nRST low. While bg_start kicks the core (its output kick is high), kick
+also pulls the amplifier's first-stage output o1 down through a limited nb sink, so the
+second stage does not sink the kick. bg_amp and comp take their pMOS bias from pa, a copy
+of pb made on the bias cell's nb leg, so the bias kick moves only the bias cell's own gates
+and bg_start's sense.
 
-| block | file | what it is | current (tt, 27 C, 3.3 V) |
-|---|---|---|---|
-| bias | ip/bias.sp | weak-inversion delta-VGS/R cell, K = 8, rppd R_B; 0.5 uA units on nb and pb | 0.97 uA |
-| bg_core | ip/bg_core.sp | transconductor and pMOS diode on pg, three 1 uA legs into Q1, R1 + Q2, R2 + Q3 (8, 64 and 8 npn13G2 units); vbg = 1.044 V | 6 uA by design |
-| bg_amp | ip/bg_amp.sp | two-stage Miller amplifier, pMOS pair, Cc with an rppd nulling resistor, p2 near twice the UGF | 3.0 uA |
-| bg_start | ip/bg_start.sp | core-current and bias-current sense, kicks into ctl and bs, rail detector, bgok | 0.52 uA |
-| rail_div | ip/rail_div.sp | 166-unit rhigh string, tap at 63/166, foot switch for hysteresis | 0.96 uA |
-| comp | ip/comp.sp | two-stage open-loop comparator with an inverter output | 1.0 uA |
-| rel_timer | ip/rel_timer.sp | rppd into a cap_cmim, Schmitt trigger, reset-request latch | 0.72 uA charging, 0.012 uA 5 to 10 us after release |
-| rst_logic | ip/rst_logic.sp | static CMOS for run, nRST and hys | 0 static |
+| block | file | what it is | drawn | current (tt, 27 C, 3.3 V) |
+|---|---|---|---|---|
+| bias | ip/bias.sp | weak-inversion delta-VGS/R cell, K = 8, rppd R_B; 0.5 uA units on nb and pb, and pa, a pMOS diode on an nb unit | no | 1.48 uA |
+| bg_core | ip/bg_core.sp | transconductor and pMOS diode on pg, three 1 uA legs into Q1, R1 + Q2, R2 + Q3 (8, 64 and 8 npn13G2 units in a 9 x 9 common-centroid array); vbg = 1.044 V | yes, 180 x 95 um | 6.14 uA |
+| bg_amp | ip/bg_amp.sp | two-stage Miller amplifier, pMOS pair (wells on VDD, common-centroid), Cc 2.1 pF with an rppd nulling resistor, p2 near 2.4 times the UGF, limited start-up pull on o1 | yes, 137 x 110 um | 3.04 uA |
+| bg_start | ip/bg_start.sp | core-current and bias-current sense, kicks into ctl and bs, kick flag, rail detector, bgok | no | 0.52 uA |
+| rail_div | ip/rail_div.sp | 166-unit rhigh string, tap at 63/166, foot switch for hysteresis | no | 0.96 uA |
+| comp | ip/comp.sp | two-stage open-loop comparator with an inverter output | no | 1.00 uA |
+| rel_timer | ip/rel_timer.sp | rppd into a cap_cmim, Schmitt trigger, reset-request latch | no | 0.72 uA charging, 0.012 uA 5 to 10 us after release |
+| rst_logic | ip/rst_logic.sp | static CMOS for run, nRST and hys | no | 0 static |
 
-The currents come from the benches biascell, ampol, bgstart, divider and compdelay at tt
-through `signoff sim` on commit 3589027; the timer's is that of its bench timer once nRST
-is released. ip/tinyrailwatch.sp wires the leaves (VDD VSS NRST) with estimated wire loads.
+The currents of bias, bg_core, bg_amp, bg_start and comp are those that the benches
+biascell, bgtemp, ampol, bgstart and compdelay printed at tt in the clean-clone CI run of
+commit a563f42 (bg_core and bg_amp extracted); the divider's and the timer's are from
+`signoff sim` of the benches divider and timer at tt on commit 3589027 (those blocks have
+not changed since). ip/tinyrailwatch.sp wires the leaves (VDD VSS NRST) with estimated wire
+loads between blocks.
 
 ## Results
 
 Every figure below comes from `signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on
-a clean clone of commit dd49c97, on the schematic (no block is drawn yet). It ended
-SIGNOFF OPEN, 25 of 27 spec items met, with the two misses in signoff/pending; the whole
-of .ci/run took under 9 minutes, 426 s of it in the spec check. Its figures are the same
-as those of the run of 3589027 before it; dd49c97 added the row dip_stuck. "tt" is the typical corner
-over its rows' temperatures and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs
-passives and HBTs) and fast (ff, 3.6 V, 125 C, bcs), each also at -40, 27 and 125 C where
-the row says so.
+a clean clone of commit a563f42, unless a line says otherwise. bg_core and bg_amp were
+simulated from their extracted layouts (capacitance extracted, selft = 0 kept on the
+npn13G2 units) in every row whose bench holds them, the other blocks from their
+schematics; the column "netlist" says which. The run ended SIGNOFF OPEN, 26 of 27 spec
+items met, with the one open item (model_vfall, no model yet) in signoff/pending. "tt" is
+the typical corner over its rows' temperatures and ramps; "all corners" adds slow (ss,
+3.0 V, -40 C, wcs passives and HBTs) and fast (ff, 3.6 V, 125 C, bcs), each also at -40,
+27 and 125 C where the row says so.
 
-| row | limit | tt | all corners | status |
-|---|---|---|---|---|
-| vfall, falling threshold | 2.65 to 2.85 V | 2.738 to 2.743 V | 2.730 to 2.763 V | met |
-| vfall_mc, 30 mismatch samples at tt | 2.65 to 2.85 V | 2.696 to 2.798 V | | met |
-| hyst, hysteresis | 50 to 110 mV | 92.5 to 94.9 mV | 91.7 to 95.6 mV | met |
-| vrise, rising threshold | at most 2.96 V | 2.837 V | 2.857 V | met |
-| nrst_low, nRST from a 1.2 V rail to vfall | at most 0.3 V | 43 uV | 44 uV | met |
-| delay, release delay | 10 to 40 us | 20.1 to 28.2 us | 16.3 to 34.6 us | met |
-| bg_start, bandgap settled after 2.6 V | at most 10 us | 9.59 us | 12.28 us (slow, -40 C, 5 us ramp) | open |
-| vce, largest VCE in the core at 3.6 V | at most 1.4 V | 0.616 V | 0.715 V | met |
-| drop, nRST low after a 1 us drop | at most 5 us | 1.25 to 1.72 us | 2.07 us | met |
-| bg_pm, loop phase margin, 2.6 to 3.6 V | at least 50 deg | 56.8 deg | 54.2 deg | met |
-| idd, rail current at 3.3 V, 27 C | at most 30 uA | 12.6 uA | (tt only) | met |
-| function_typ, six power-cycle checks | 6 | 6 | (tt only) | met |
-| function, six power-cycle checks | 6 | 6 | 6 | met |
-| model_vfall, model against transistors | at most 20 mV | | | open, no model yet |
-| vfall_tight (stretch) | 2.70 to 2.80 V | 2.738 to 2.743 V | 2.730 to 2.763 V | met |
-| vfall_tight_mc (stretch) | 2.70 to 2.80 V | 2.696 to 2.798 V | | missed, 2 of 30 samples below 2.70 V |
-| idd_low (stretch) | below 15 uA | 12.6 uA | | met |
+| row | limit | tt | all corners | netlist | status |
+|---|---|---|---|---|---|
+| vfall, falling threshold | 2.65 to 2.85 V | 2.738 to 2.744 V | 2.730 to 2.764 V | extracted core | met |
+| vfall_mc, 30 mismatch samples at tt | 2.65 to 2.85 V | 2.678 to 2.789 V | | extracted core | met |
+| hyst, hysteresis | 50 to 110 mV | 91.1 to 93.6 mV | 90.5 to 93.9 mV | extracted core | met |
+| vrise, rising threshold | at most 2.96 V | 2.836 V | 2.856 V | extracted core | met |
+| nrst_low, nRST from a 1.2 V rail to vfall | at most 0.3 V | 43 uV | 43 uV | extracted core | met |
+| delay, release delay | 10 to 40 us | 20.1 to 24.3 us | 16.3 to 30.4 us | extracted core | met |
+| bg_start, bandgap settled after 2.6 V | at most 10 us | 6.19 us | 6.62 us (slow, 125 C, 5 us ramp) | extracted core | met |
+| vce, largest VCE in the core at 3.6 V | at most 1.4 V | 0.672 V | 0.762 V | extracted core | met |
+| drop, nRST low after a 1 us drop | at most 5 us | 1.14 to 1.43 us | 1.86 us | extracted core | met |
+| bg_pm, loop phase margin, 2.6 to 3.6 V | at least 50 deg | 56.3 deg | 52.9 deg (fast, 3.6 V) | extracted core | met |
+| idd, rail current at 3.3 V, 27 C | at most 30 uA | 13.2 uA | (tt only) | extracted core | met |
+| function_typ, six power-cycle checks | 6 | 6 | (tt only) | extracted core | met |
+| function, six power-cycle checks | 6 | 6 | 6 | extracted core | met |
+| model_vfall, model against transistors | at most 20 mV | | | | open, no model yet |
+| vfall_tight (stretch) | 2.70 to 2.80 V | 2.738 to 2.744 V | 2.730 to 2.764 V | extracted core | met |
+| vfall_tight_mc (stretch) | 2.70 to 2.80 V | 2.678 to 2.789 V | | extracted core | missed, 2 of 30 samples below 2.70 V |
+| idd_low (stretch) | below 15 uA | 13.2 uA | | extracted core | met |
+
+"extracted core" means bg_core and bg_amp extracted, the other blocks schematic.
 
 Rows of our own, from the design review and the block budgets:
 
-| row | limit | tt | all corners | status |
-|---|---|---|---|---|
-| step_hold, nRST share of the rail through 1 us steps 3.0 to 3.6 V | at least 0.9 | 0.9998 | 0.9997 | met |
-| dip_delay, release delay after a short dip | 10 to 40 us | 19.8 us | 16.0 to 24.8 us | met |
-| dip_runt, runts on nRST after short dips | 0 | 0 | 0 | met |
-| dip_stuck, dip resets not released before the next dip | 0 | 0 | 0 | met |
-| amp_gain, bandgap amplifier A0 | at least 80 dB | 101.9 dB | 99.0 dB | met |
-| bias_start, bias cell start after a kick | at most 10 us | 3.6 us | 4.1 us | met |
-| vbg_span, vbg from -40 to 125 C | at most 10 mV | 1.5 mV | 4.3 mV | met |
-| bgok_dead_bias (cold, 2 ms and paused ramps) | 0 | 0 | 0 | met |
-| comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.26, 0.31 us | 0.28, 0.36 us | met |
-| timer_glitch, delay after a 20 ns run pulse | 10 to 40 us | 19.8 us | 16.3 to 24.0 us | met |
+| row | limit | tt | all corners | netlist | status |
+|---|---|---|---|---|---|
+| step_hold, nRST share of the rail through 1 us steps 3.0 to 3.6 V | at least 0.9 | 0.9998 | 0.9997 | extracted core | met |
+| dip_delay, release delay after a short dip | 10 to 40 us | 19.7 us | 16.0 to 24.6 us | extracted core | met |
+| dip_runt, runts on nRST after short dips | 0 | 0 | 0 | extracted core | met |
+| dip_stuck, dip resets not released before the next dip | 0 | 0 | 0 | extracted core | met |
+| amp_gain, bandgap amplifier A0 | at least 80 dB | 102.9 dB | 101.0 dB | extracted amplifier and core | met |
+| bias_start, bias cell start after a kick | at most 10 us | 2.6 us | 2.9 us | schematic | met |
+| vbg_span, vbg from -40 to 125 C | at most 10 mV | 1.5 mV | 4.3 mV | extracted core | met |
+| bgok_dead_bias (cold, 2 ms and paused ramps) | 0 | 0 | 0 | extracted core | met |
+| comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.26, 0.31 us | 0.28, 0.36 us | schematic | met |
+| timer_glitch, delay after a 20 ns run pulse | 10 to 40 us | 19.8 us | 16.3 to 24.0 us | schematic | met |
+
+The drawn blocks, in signoff/bandgap.toml (kind analog), in the same run: DRC, LVS and
+extraction pass on bg_core and bg_amp; vbg_span (1.5 to 4.3 mV) and amp_gain (101.0 to
+103.6 dB) are met on each block alone; the planted layout fault is caught by LVS. It ended
+SIGNOFF PASS. The specification's two layout rules, measured by our own script
+(scripts/layout_rules.py) in make layout of the same run: LU.b, farthest N+ point from a
+substrate tie 3.68 um in bg_core and 12.0 um in bg_amp (limit 20 um); wide-metal spacing
+met with the least margin 0.06 um (Metal2 in bg_amp).
+
+At the range crossings (slow process hot, fast cold, fast at 3.0 V, slow at 3.6 V, and
+MOS against passives and HBTs) every row of each block's shortest bench and of the 5 us
+cold ramp was met (`make crossings` on commit c40db05; Range crossings). The same
+document holds the 30-sample mismatch runs of the ramp bench at slow and fast (`make
+mismatch` on commit a563f42): vfall 2.692 to 2.791 V at slow and 2.657 to 2.784 V at fast,
+both within the specification's 2.65 to 2.85 V, though sample 9 at fast is only 6.8 mV
+above the lower limit; the stretch bound of 2.70 V is missed by 1 sample at slow and 8 at
+fast.
 
 Of the five dips to 2.6 V in bench dip (0.1 us edges), the 2 and 5 us ones reset with a
 whole release delay, and the 0.2, 0.5 and 1 us ones left nRST high, so at tt a dip to
 2.6 V is seen once it lasts somewhere between 1 and 2 us (`signoff sim` of dip at tt on
-the sources of dd49c97). No row of the specification sets a shortest dip; the drop row
-asks for nRST low within 5 us of a 1 us fall that stays down.
+the sources of dd49c97, schematic). No row of the specification sets a shortest dip; the
+drop row asks for nRST low within 5 us of a 1 us fall that stays down.
 
-The bandgap settles at 1.044 V (bench bgtemp, tt) and the bandgap loop crosses unity gain
-at 160 to 250 kHz over corners and rails (bench bgloop); both come from `signoff sim` on
-commit 7b887f1. At tt the falling threshold sits 9 to
-14 mV under the 2.752 V that the divider's ratio and vbg give; that gap has not been
-broken down into its causes yet.
+At tt on the 500 us ramp vfall sits 8.8 mV under the 2.752 V that vbg and the divider's
+ratio give: 2.85 mV of pin droop while nRST switches its load through the 10 ohm feed,
+3.35 mV of comparator trip, 1.58 mV of tap lag and 1.05 mV of vbg lower at a 2.75 V rail
+(read from the ramp bench's waveforms on the schematic, commit 2a7cac9).
+
+## Layout
+
+`make layout` draws bg_core and bg_amp, each from a short gdstk script in layout/ that
+places the kit's own cells (the npn13G2 cell from the kit's GDS; the MOS, rppd and
+cap_cmim PCells made through KLayout one at a time) and wires them by hand-chosen
+coordinates. It then runs the kit's KLayout DRC (one thread) and LVS (run_lvs.py, deep
+mode) on each through layout/check.py, extracts each with `signoff extract`, gives the
+extracted bg_core selft = 0 on every npn13G2 as in the schematic (scripts/extracted.py),
+and measures the two layout rules that the specification names (scripts/layout_rules.py).
+GDS and extraction output stay in build/. `make layout-plots` writes the two pictures:
+
+- doc/bg_core_layout.png: the 9 x 9 npn13G2 array (8 Q1, 64 Q2, 8 Q3, a centre dummy),
+  R1 and R2 interdigitated with end dummies, the leg and diode pMOS, and the capacitor.
+- doc/bg_amp_layout.png: the mirror row (ABBA with end dummies), the ten second-stage
+  units, the tail and load row and the input pair in two rows (ABBA, BAAB) in one NWell,
+  Rz standing beside them and the two MIM capacitors.
 
 ## Getting started
 
@@ -129,12 +171,27 @@ Other targets:
 | `make tables DEV=nmos L=1u` | gm/ID, gm/gds and ft of an sg13_hv device at tt, 27 C, into tables/ |
 | `make sim BENCH=ramp CORNER=slow TEMP=-40` | one bench at one corner through `signoff sim` |
 | `make test` | pytest alone |
-| `make layout`, `make model`, `make datasheet` | not built yet; they fail and say so |
+| `make layout` | draw bg_core and bg_amp, kit DRC and LVS, extraction, our layout-rule script |
+| `make layout-plots` | the PNG of each drawn block into doc/ |
+| `make crossings` | each block's shortest bench and the 5 us cold ramp at six range crossings, outside CI |
+| `make mismatch` | 30 mismatch samples of the ramp bench at slow and at fast, outside CI |
+| `make model`, `make datasheet` | not built yet; they fail and say so |
+
+make layout needs KLayout, the kit under PDK_ROOT and PYTHON_EXE (a Python with the klayout
+module); the klayout and gdstk packages come into build/venv with make setup.
 
 The tables in tables/ were written by scripts/gmid_tables.py and are the ones cited beside
 the devices. ip/rail_div.sp is typed out by scripts/rail_div.py from its unit counts.
 ip/bg_core.sp's resistor strings were typed by a one-off script that is not kept, and the
 file is maintained by hand from here on.
+
+### CI time
+
+The clean-clone run of a563f42 took 12 min 22 s of wall time on this machine's 8 cores
+(`/usr/bin/time` around .ci/run): the spec rows of signoff/tinyrailwatch.toml 534 s and its
+planted faults 46 s, all of signoff/bandgap.toml (DRC, LVS, extraction, two rows, one fault)
+about 45 s by the times it printed, and make setup, pytest and make layout the rest, about
+2.5 min by difference.
 
 ## Benches
 
@@ -143,28 +200,34 @@ feed (10 ohm, 1 nH, 20 pF at the pin) and the nRST load (four sg13_hv inverters 
 200 fF). Whole-monitor decks write their waveforms with wrdata, and scripts/measure.py
 turns them into figures, printing nothing for an event that did not happen.
 
-Times are those of single runs at tt on this machine's cores while other runs shared
-them.
+Times a run are from the clean-clone run of a563f42 (from each run folder's file times,
+eight runs at once on eight cores), over all its corners; compdelay has since been mended
+(Design failures, Benches in general) and takes 9 to 10 s a run at every corner.
 
 | bench | what it runs | time a run |
 |---|---|---|
-| ramp | cold ramp (5 or 500 us), slow fall and rise through the thresholds | 30 to 40 s |
-| drop | release, then a 1 us drop to 2.5 V; also the core current's deepest dip | 15 to 18 s |
-| cycle | the power cycle with six checkpoints | 40 to 50 s |
-| idd | rail current over the last 20 us of 200 us | 20 s |
-| step | 1 us steps between 3.0 and 3.6 V after release | 14 s |
-| dip | five dips to 2.6 V, 0.2 to 5 us wide | 47 s |
-| bgloop | loop gain by a two-injection probe at the amplifier output, four rails | 19 to 32 s |
-| bgstart | bandgap start-up from the zero state; 2 ms and paused ramps | 10 to 21 s |
-| bgtemp | vbg and leg currents from -40 to 125 C | 6 s |
-| ampol | amplifier open loop at the loop's operating point | 5 s |
-| biascell | bias cell start and unit currents | 2 s |
-| compdelay | comparator delay at 20 mV overdrive, offset | 14 s |
-| timer | release delay at 2.83 to 3.6 V, 20 ns glitch, nRST edges | 32 to 36 s |
-| divider | tap ratios, string current, switch resistance | 1 s |
+| ramp | cold ramp (5 or 500 us), slow fall and rise through the thresholds | 35 to 65 s |
+| drop | release, then a 1 us drop to 2.5 V; also the core current's deepest dip | 21 to 30 s |
+| cycle | the power cycle with six checkpoints | 66 to 70 s |
+| idd | rail current over the last 20 us of 200 us | 18 s |
+| step | 1 us steps between 3.0 and 3.6 V after release | 24 to 33 s |
+| dip | five dips to 2.6 V, 0.2 to 5 us wide | 59 to 68 s |
+| bgloop | loop gain by a two-injection probe at the amplifier output, four rails | 5 to 9 s |
+| bgstart | bandgap start-up from the zero state; 2 ms and paused ramps | 19 to 27 s |
+| bgtemp | vbg and leg currents from -40 to 125 C | 9 to 12 s |
+| ampol | amplifier open loop at the loop's operating point | 5 to 7 s |
+| biascell | bias cell start and unit currents | 1 s |
+| compdelay | comparator delay at 20 mV overdrive, offset | 18 to 121 s (now 9 to 10 s) |
+| timer | release delay at 2.83 to 3.6 V, 20 ns glitch, nRST edges | 32 to 37 s |
+| divider | tap ratios, string current, switch resistance (no row; make crossings) | 1 s |
 
 ## Documents
 
-- docs/review.md, the status of every design-review finding.
-- doc/design_review.rst, the findings of both review rounds with their fixes.
-- docs/failures.md, each design failure met, with its cause and fix.
+All in doc/:
+
+- Design review: the findings of three review rounds, their fixes, what covers each, and
+  its status.
+- Design failures: each design failure met, with its cause and fix.
+- Range crossings: every run at the crossings of the specification's ranges, and the
+  mismatch runs at slow and fast, with their commands.
+- The two layout pictures named under Layout.

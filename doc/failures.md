@@ -138,6 +138,10 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
 - **A dead bias cell read as live in bgstart.** The dead-bias flag compared the probe with
   half of its own final current, so a cell that never started would have given 0. A final
   current under half a unit (0.25 uA) now counts as dead throughout. Found by reading.
+- **compdelay took 121 s at slow in the clean-clone run of a563f42** (18 to 20 s elsewhere).
+  Its 5 ns print step also capped every time step at 5 ns, and at -40 C Sparse 1.3 found
+  the divider string's matrix singular at the start. The bench now caps the step at
+  20 ns and solves with KLU: 9 to 10 s a run, delays within 1.5 ns of before.
 - **A dip reset that never releases printed nothing.** The dip measure printed a delay only
   for a release it found, so a stuck reset left no figure. It now counts such dips as
   dip_stuck, a row of its own at 0. Found by reading.
