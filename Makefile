@@ -7,7 +7,7 @@ PYTHON   ?= python3
 
 # the project's Python packages live in a venv of the checkout once make setup has run
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-BENCHES  := ramp drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer
+BENCHES  := ramp drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer model
 CORNERS  := tt slow fast
 DEVICES  := nmos pmos
 DRAWN    := bg_core bg_amp
@@ -21,7 +21,7 @@ BENCH  ?=
 CORNER ?= tt
 TEMP   ?=
 
-.PHONY: help setup tables sim cycle check test signoff layout layout-plots model datasheet tools crossings mismatch
+.PHONY: help setup tables sim cycle check test signoff layout layout-plots model model-sweeps datasheet tools crossings mismatch
 
 help:
 	@echo "make setup                              Python packages into $(VENV)"
@@ -32,6 +32,9 @@ help:
 	@echo "make layout-plots                       PNG of each drawn block into doc/"
 	@echo "make crossings                          block benches and the cold ramp at the range crossings"
 	@echo "make mismatch                           30 mismatch samples of the ramp bench at slow and fast"
+	@echo "make model [PARAMS=<file>]              fit the Verilog-A model at each corner, check it, compile with OpenVAF"
+	@echo "make model-sweeps                       model records: vfall over -40..125 C and after 10 ms, 100 ms ramps"
+	@echo "make datasheet                          doc/datasheet.md and its plots from make check's run and the model records"
 	@echo "make check                              pytest, layout, then signoff run on each configuration"
 
 setup:
@@ -102,5 +105,45 @@ mismatch:
 	  signoff sim $(CONFIG) ramp --corner $$corner --samples 30 --out build/mismatch/$$corner || exit 1; \
 	done
 
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# the Verilog-A model: at each corner, bench model's block decks and fit without its falling ramps
+# (the row model_vfall is left unmeasured there, so signoff's verdict is not the test: the fitted
+# parameter file is), each file checked into build/model/CORNER.params, then OpenVAF.
+# PARAMS=<file> checks that parameter file and compiles, without the fits.
+PARAMS ?=
+model:
+	@command -v openvaf >/dev/null || { echo "make model: openvaf is not installed; it compiles model/tinyrailwatch.va" >&2; exit 2; }
+	@mkdir -p build/model
+ifeq ($(PARAMS),)
+	@command -v signoff >/dev/null || { echo "make model: the signoff command is not installed" >&2; exit 2; }
+	@for corner in $(CORNERS); do \
+	  echo "model fit at $$corner"; rm -rf build/model/fit-$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --at fit_only=1 --out build/model/fit-$$corner \
+	    >build/model/fit-$$corner.log 2>&1; \
+	  $(PYTHON) scripts/model_bench.py collect build/model/fit-$$corner build/model/$$corner \
+	    || { echo "make model: no fit at $$corner; see build/model/fit-$$corner.log" >&2; exit 1; }; \
+	done
+	$(PYTHON) scripts/model_fit.py check $(CORNERS:%=build/model/%.params)
+else
+	$(PYTHON) scripts/model_fit.py check $(PARAMS)
+endif
+	openvaf model/tinyrailwatch.va -o build/model/tinyrailwatch.osdi
+
+# records of the fitted model, too long for CI: vfall from -40 to 125 C in 5 C steps, and after
+# 500 us, 10 ms and 100 ms cold ramps, at each corner, into build/model/sweeps/CORNER.csv
+model-sweeps: model
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) scripts/model_bench.py sweeps --corner $$corner --params build/model/$$corner.params \
+	    --header build/model/$$corner.header.spice --osdi build/model/tinyrailwatch.osdi --out build/model/sweeps || exit 1; \
+	done
+
+# the datasheet from recorded results: the sign-off run that make check leaves in
+# build/signoff/tinyrailwatch (made on the checkout's HEAD) and the model's records, which it
+# makes first where they are missing; the plots go beside it in doc/
+SWEEPS := $(CORNERS:%=build/model/sweeps/%.csv)
+
+$(SWEEPS) &:
+	$(MAKE) model-sweeps
+
+datasheet: $(SWEEPS)
+	@test -f build/signoff/tinyrailwatch/report.json || { echo "make datasheet: no sign-off run in build/signoff/tinyrailwatch; run make check first" >&2; exit 2; }
+	$(PYTHON) scripts/datasheet.py

@@ -1,0 +1,53 @@
+"""Tests of the datasheet's reading of recorded results."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet  # noqa: E402
+
+ROW = {"name": "vfall", "min": 2.65, "max": 2.85, "figure": "ramp.vfall_v"}
+
+
+def test_typical_takes_tt_at_27_c_on_the_slow_ramp():
+    entries = [("slow temp=27 tramp=0.0005", 2.70), ("tt temp=-40 tramp=0.0005", 2.71),
+               ("tt temp=27 tramp=5e-06", 2.72), ("tt temp=27 tramp=0.0005", 2.74)]
+    assert datasheet.typical(entries) == 2.74
+    assert datasheet.typical(list(reversed(entries))) == 2.74
+
+
+def test_typical_of_a_row_without_conditions_is_its_tt_value():
+    assert datasheet.typical([("fast", 1.0), ("tt", 2.0), ("slow", 3.0)]) == 2.0
+    assert datasheet.typical([("fast", 1.0)]) is None
+
+
+def test_status_catches_a_value_past_either_limit():
+    assert datasheet.status(ROW, [("tt", 2.70), ("slow", 2.80)]) == "met"
+    assert datasheet.status(ROW, [("tt", 2.70), ("slow", 2.86)]) == "missed"
+    assert datasheet.status(ROW, [("tt", 2.64), ("slow", 2.80)]) == "missed"
+    assert datasheet.status(ROW, []) == "not measured"
+    assert datasheet.status(dict(ROW, stretch=True), [("tt", 2.9)]) == "missed (stretch)"
+
+
+def test_limit_text():
+    assert datasheet.limit_text(ROW) == "2.65 to 2.85"
+    assert datasheet.limit_text({"max": 30}) == "at most 30"
+    assert datasheet.limit_text({"min": 50}) == "at least 50"
+
+
+def test_missing_and_garbled_results_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nvfall,tt,abc,V,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_sweeps(tmp_path)
+    (tmp_path / "wave.txt").write_text(" time v(pin)\n 0 1\n 1 x\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_columns(tmp_path / "wave.txt", ["time", "v(pin)"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_columns(tmp_path / "wave.txt", ["time", "v(nrst)"])

@@ -175,7 +175,9 @@ Other targets:
 | `make layout-plots` | the PNG of each drawn block into doc/ |
 | `make crossings` | each block's shortest bench and the 5 us cold ramp at six range crossings, outside CI |
 | `make mismatch` | 30 mismatch samples of the ramp bench at slow and at fast, outside CI |
-| `make model`, `make datasheet` | not built yet; they fail and say so |
+| `make model` | fit the Verilog-A model at tt, slow and fast from block simulations, check the parameter files, compile with OpenVAF |
+| `make model-sweeps` | the model's records, outside CI: vfall every 5 C from -40 to 125 C and after 500 us, 10 ms and 100 ms ramps |
+| `make datasheet` | doc/datasheet.md and its plots from make check's sign-off run and the model's records (making those first where missing) |
 
 make layout needs KLayout, the kit under PDK_ROOT and PYTHON_EXE (a Python with the klayout
 module); the klayout and gdstk packages come into build/venv with make setup.
@@ -192,6 +194,28 @@ The clean-clone run of a563f42 took 12 min 22 s of wall time on this machine's 8
 planted faults 46 s, all of signoff/bandgap.toml (DRC, LVS, extraction, two rows, one fault)
 about 45 s by the times it printed, and make setup, pytest and make layout the rest, about
 2.5 min by difference.
+
+## Model
+
+model/tinyrailwatch.va is a Verilog-A model of the monitor with continuous expressions
+only (ports VDD VSS NRST). It reads like the circuit's equations: vbg as a cubic in
+temperature with a rail term, the divider's two ratios switched by good, the string's lag,
+the comparator as a tanh of the tap against vbg with its trip offset, bgok as a smooth step
+in the rail, the timer as a current into a capacitor with a smooth Schmitt, and nRST through
+a push-pull resistance into the load. Its equations head the file.
+
+The bench model (scripts/model_bench.py, a command bench) fits it at the corner it is
+given: it simulates the blocks through the corner's models (divider ratios, the bandgap over
+rail and temperature, the comparator's trip on the ramp bench's slope and its gain, the
+sense path's tap lag and pin droop, the timer's charge and thresholds), fits the parameters
+(scripts/model_fit.py), compiles the model with OpenVAF, then runs the model and the
+transistors through the falling part of the ramp bench and prints both thresholds and
+their difference. Benches share no results, so it simulates all of that on each run (about
+a minute a corner). The model's own terms for the 8.8 mV between vfall and 2.752 V at tt
+come from these block runs and differ from the waveform reading above: 4.2 mV of pin droop,
+3.3 mV of comparator trip (almost all delay on the 1 V/ms fall), 0.07 mV of tap lag and
+about 0.2 mV of vbg at a 2.75 V rail (block runs of the model bench at tt, on the sources
+of the commit that added the model).
 
 ## Benches
 

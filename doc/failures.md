@@ -131,6 +131,17 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
 - **npn13G2 size mismatch in LVS.** The deck measures the emitter (0.07 x 0.9 um); the
   CDL copy now writes that size on each Q.
 
+## Model (bench model)
+
+- **The model's falling threshold moved by up to 1.1 mV from run to run.** ngspice stepped
+  over the model's nRST edge, so the pin droop that the edge causes was read at different
+  points. The gates now have a fixed width and delay, the bench places time points through
+  the edge, and it reruns until the edge stays within 2 ns.
+- **The bandgap's block run fell into its dead state at slow.** With nodesets on the block's
+  ports only, the op found the zero-current state. The bench now takes bgloop's list of
+  internal nodesets and solves with KLU; it relies on those internal net names (xamp.o1 and
+  the others), and fails with a message if one is gone.
+
 ## Benches in general
 
 - **Bench refused at corner lists.** The timer and divider decks never used {vdd}, so the
