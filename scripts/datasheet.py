@@ -311,7 +311,7 @@ def model_lines(values, sweeps):
 
 
 def document(commit, values, extracted, sweeps):
-    run_name = f"the `signoff run` of commit {commit} (make check)"
+    run_name = f"the `signoff run` of commit {commit} that make check made"
     model_run = "make model-sweeps on the parameters that make model fitted, on the same sources"
     out = [
         "# tinyrailwatch datasheet",
@@ -395,8 +395,8 @@ def main(arguments):
     except DatasheetError as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
-    for path, caption in plots:
-        out += [f"![{caption}]({path.name})", "", caption, ""]
+    for number, (path, caption) in enumerate(plots, 1):
+        out += [f"![Figure {number}]({path.name})", "", f"Figure {number}. {caption}", ""]
     out += ["## Layout", "",
             "bg_core (180 x 95 um) and bg_amp (137 x 110 um), drawn from the kit's own cells; DRC",
             "clean and LVS matched in the same make check.", "",

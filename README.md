@@ -56,11 +56,12 @@ loads between blocks.
 ## Results
 
 Every figure below comes from `signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on
-a clean clone of commit a563f42, unless a line says otherwise. bg_core and bg_amp were
+a clean clone of commit de63c72, unless a line says otherwise; the datasheet (Documents)
+gives the same run's figures as min, typ and max. bg_core and bg_amp were
 simulated from their extracted layouts (capacitance extracted, selft = 0 kept on the
 npn13G2 units) in every row whose bench holds them, the other blocks from their
-schematics; the column "netlist" says which. The run ended SIGNOFF OPEN, 26 of 27 spec
-items met, with the one open item (model_vfall, no model yet) in signoff/pending. "tt" is
+schematics; the column "netlist" says which. The run ended SIGNOFF PASS, 28 of 28 spec
+items met and both planted faults caught. "tt" is
 the typical corner over its rows' temperatures and ramps; "all corners" adds slow (ss,
 3.0 V, -40 C, wcs passives and HBTs) and fast (ff, 3.6 V, 125 C, bcs), each also at -40,
 27 and 125 C where the row says so.
@@ -80,7 +81,7 @@ the typical corner over its rows' temperatures and ramps; "all corners" adds slo
 | idd, rail current at 3.3 V, 27 C | at most 30 uA | 13.2 uA | (tt only) | extracted core | met |
 | function_typ, six power-cycle checks | 6 | 6 | (tt only) | extracted core | met |
 | function, six power-cycle checks | 6 | 6 | 6 | extracted core | met |
-| model_vfall, model against transistors | at most 20 mV | | | | open, no model yet |
+| model_vfall, model against transistors | at most 20 mV | 0.36 mV | 0.99 mV | model against extracted core | met |
 | vfall_tight (stretch) | 2.70 to 2.80 V | 2.738 to 2.744 V | 2.730 to 2.764 V | extracted core | met |
 | vfall_tight_mc (stretch) | 2.70 to 2.80 V | 2.678 to 2.789 V | | extracted core | missed, 2 of 30 samples below 2.70 V |
 | idd_low (stretch) | below 15 uA | 13.2 uA | | extracted core | met |
@@ -99,8 +100,13 @@ Rows of our own, from the design review and the block budgets:
 | bias_start, bias cell start after a kick | at most 10 us | 2.6 us | 2.9 us | schematic | met |
 | vbg_span, vbg from -40 to 125 C | at most 10 mV | 1.5 mV | 4.3 mV | extracted core | met |
 | bgok_dead_bias (cold, 2 ms and paused ramps) | 0 | 0 | 0 | extracted core | met |
-| comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.26, 0.31 us | 0.28, 0.36 us | schematic | met |
+| comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.26, 0.31 us | 0.28, 0.35 us | schematic | met |
+| model_vfall_range, the model's own vfall | 2.65 to 2.85 V | 2.744 V | 2.730 to 2.751 V | model | met |
 | timer_glitch, delay after a 20 ns run pulse | 10 to 40 us | 19.8 us | 16.3 to 24.0 us | schematic | met |
+
+The planted faults, each a patch applied to a copy: the timer's discharge gate on the
+wrong net (caught by timer_glitch) and the divider's tap four units up the string (caught
+by model_vfall_range: in the same run the model's vfall moved to 2.567 to 2.587 V).
 
 The drawn blocks, in signoff/bandgap.toml (kind analog), in the same run: DRC, LVS and
 extraction pass on bg_core and bg_amp; vbg_span (1.5 to 4.3 mV) and amp_gain (101.0 to
@@ -189,11 +195,11 @@ file is maintained by hand from here on.
 
 ### CI time
 
-The clean-clone run of a563f42 took 12 min 22 s of wall time on this machine's 8 cores
-(`/usr/bin/time` around .ci/run): the spec rows of signoff/tinyrailwatch.toml 534 s and its
-planted faults 46 s, all of signoff/bandgap.toml (DRC, LVS, extraction, two rows, one fault)
-about 45 s by the times it printed, and make setup, pytest and make layout the rest, about
-2.5 min by difference.
+The clean-clone run of de63c72 took 10 min 53 s of wall time on this machine's 8 cores
+(`/usr/bin/time` around .ci/run): the spec rows of signoff/tinyrailwatch.toml 442 s (the
+model bench among them, about a minute a corner) and its two planted faults 58 s, all of
+signoff/bandgap.toml (DRC, LVS, extraction, two rows, one fault) about 35 s by the times it
+printed, and make setup, pytest and make layout the rest, about 2.5 min by difference.
 
 ## Model
 
@@ -252,6 +258,8 @@ All in doc/:
 - Design review: the findings of three review rounds, their fixes, what covers each, and
   its status.
 - Design failures: each design failure met, with its cause and fix.
+- Datasheet: pins, operating conditions, the electrical characteristics over the corners
+  with their limits and sources, the model's records and the main curves.
 - Range crossings: every run at the crossings of the specification's ranges, and the
   mismatch runs at slow and fast, with their commands.
 - The two layout pictures named under Layout.
