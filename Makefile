@@ -138,10 +138,12 @@ model-sweeps: model
 
 # the datasheet from recorded results: the sign-off run that make check leaves in
 # build/signoff/tinyrailwatch (made on the checkout's HEAD) and the model's records, which it
-# makes first where they are missing; the plots go beside it in doc/
+# makes first where they are missing or older than the model's sources; the plots go beside
+# it in doc/
 SWEEPS := $(CORNERS:%=build/model/sweeps/%.csv)
 
-$(SWEEPS) &:
+# remade when the model, its bench or any block is newer than the records
+$(SWEEPS) &: model/tinyrailwatch.va scripts/model_bench.py scripts/model_fit.py $(wildcard ip/*.sp)
 	$(MAKE) model-sweeps
 
 datasheet: $(SWEEPS)

@@ -199,6 +199,17 @@ def table(values, extracted, commit):
 
 # plots
 
+def finish(figure, axes, xlabel, ylabel, title, name, legend=None):
+    """Label the axes, add the grid and legend, and write the figure into doc/."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    if legend is not None:
+        axes.legend(**legend)
+    return save(figure, name)
+
+
 def save(figure, name):
     path = DOC / name
     figure.tight_layout()
@@ -221,12 +232,8 @@ def plot_vbg(run):
         if not points or points[0][0] > -39.5 or points[-1][0] < 124.5:
             raise DatasheetError(f"{folder}: the vbg sweeps do not span -40 to 125 C")
         axes.plot([t for t, _ in points], [1e3 * v for _, v in points], label=corner)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("vbg (mV)")
-    axes.set_title("Bandgap output, bench bgtemp (extracted core)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    return save(figure, "datasheet_vbg.png")
+    return finish(figure, axes, "temperature (C)", "vbg (mV)",
+                  "Bandgap output, bench bgtemp (extracted core)", "datasheet_vbg.png", legend={})
 
 
 def plot_thresholds(values, sweeps):
@@ -242,12 +249,8 @@ def plot_thresholds(values, sweeps):
                       if found == corner and fields.get("tramp") == "0.0005" and "temp" in fields]
             axes.plot([t for t, _ in points], [v for _, v in points], marker, color=colours[corner],
                       label=f"{name}, transistors, {corner}")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("rail (V)")
-    axes.set_title("Thresholds, 500 us ramp")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6, ncol=3)
-    return save(figure, "datasheet_thresholds.png")
+    return finish(figure, axes, "temperature (C)", "rail (V)", "Thresholds, 500 us ramp",
+                  "datasheet_thresholds.png", legend={"fontsize": 6, "ncol": 3})
 
 
 def plot_ramp(run):
@@ -257,12 +260,8 @@ def plot_ramp(run):
     shown = [index for index, moment in enumerate(time) if moment <= 60e-6]
     for signal, label in ((rail, "rail (VDD pin)"), (vbg, "vbg"), (nrst, "nRST")):
         axes.plot([1e6 * time[index] for index in shown], [signal[index] for index in shown], label=label)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("V")
-    axes.set_title("Cold 5 us ramp at tt, 27 C, bench ramp (extracted core)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    return save(figure, "datasheet_ramp.png")
+    return finish(figure, axes, "time (us)", "V", "Cold 5 us ramp at tt, 27 C, bench ramp (extracted core)",
+                  "datasheet_ramp.png", legend={})
 
 
 def plot_loop(run):
@@ -270,28 +269,27 @@ def plot_loop(run):
                                           ["frequency", "loop_db", "loop_ph"])
     figure, axes = plt.subplots(figsize=SIZE)
     axes.semilogx(frequency, gain, color="C0")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("loop gain (dB)", color="C0")
-    axes.grid(True, alpha=0.3)
     other = axes.twinx()
     other.semilogx(frequency, phase, color="C1")
     other.set_ylabel("phase (deg)", color="C1")
-    axes.set_title("Bandgap loop gain at tt, 3.3 V, bench bgloop (extracted core)")
-    return save(figure, "datasheet_loop.png")
+    return finish(figure, axes, "frequency (Hz)", "loop gain (dB)",
+                  "Bandgap loop gain at tt, 3.3 V, bench bgloop (extracted core)", "datasheet_loop.png")
 
 
 def plot_mismatch(values):
     samples = [value for _, value in values.get("vfall_mc", [])]
     if len(samples) < 2:
         raise DatasheetError("spec/values.csv holds no vfall_mc samples")
+    row = next((row for row in spec_rows() if row["name"] == "vfall_mc"), None)
+    if row is None or "min" not in row or "max" not in row:
+        raise DatasheetError("the configuration has no vfall_mc row with both limits")
     figure, axes = plt.subplots(figsize=SIZE)
     axes.hist(samples, bins=12, color="C0")
-    for limit in (2.65, 2.85):
+    for limit in (row["min"], row["max"]):
         axes.axvline(limit, color="C3", linestyle="--")
-    axes.set_xlabel("vfall (V)")
-    axes.set_ylabel("samples")
-    axes.set_title(f"Falling threshold, {len(samples)} mismatch samples at tt (extracted core)")
-    return save(figure, "datasheet_mismatch.png")
+    return finish(figure, axes, "vfall (V)", "samples",
+                  f"Falling threshold, {len(samples)} mismatch samples at tt (extracted core)",
+                  "datasheet_mismatch.png")
 
 
 # the document

@@ -38,8 +38,8 @@ and bg_start's sense.
 | block | file | what it is | drawn | current (tt, 27 C, 3.3 V) |
 |---|---|---|---|---|
 | bias | ip/bias.sp | weak-inversion delta-VGS/R cell, K = 8, rppd R_B; 0.5 uA units on nb and pb, and pa, a pMOS diode on an nb unit | no | 1.48 uA |
-| bg_core | ip/bg_core.sp | transconductor and pMOS diode on pg, three 1 uA legs into Q1, R1 + Q2, R2 + Q3 (8, 64 and 8 npn13G2 units in a 9 x 9 common-centroid array); vbg = 1.044 V | yes, 180 x 95 um | 6.14 uA |
-| bg_amp | ip/bg_amp.sp | two-stage Miller amplifier, pMOS pair (wells on VDD, common-centroid), Cc 2.1 pF with an rppd nulling resistor, p2 near 2.4 times the UGF, limited start-up pull on o1 | yes, 137 x 110 um | 3.04 uA |
+| bg_core | ip/bg_core.sp | transconductor and pMOS diode on pg, three 1 uA legs into Q1, R1 + Q2, R2 + Q3 (8, 64 and 8 npn13G2 units in a 9 x 9 common-centroid array); vbg = 1.044 V | yes, 180 x 95 um (make layout) | 6.14 uA |
+| bg_amp | ip/bg_amp.sp | two-stage Miller amplifier, pMOS pair (wells on VDD, common-centroid), Cc 2.1 pF with an rppd nulling resistor, p2 near 2.4 times the UGF, limited start-up pull on o1 | yes, 137 x 110 um (make layout) | 3.04 uA |
 | bg_start | ip/bg_start.sp | core-current and bias-current sense, kicks into ctl and bs, kick flag, rail detector, bgok | no | 0.52 uA |
 | rail_div | ip/rail_div.sp | 166-unit rhigh string, tap at 63/166, foot switch for hysteresis | no | 0.96 uA |
 | comp | ip/comp.sp | two-stage open-loop comparator with an inverter output | no | 1.00 uA |
@@ -56,8 +56,9 @@ loads between blocks.
 ## Results
 
 Every figure below comes from `signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on
-a clean clone of commit de63c72, unless a line says otherwise; the datasheet (Documents)
-gives the same run's figures as min, typ and max. bg_core and bg_amp were
+a clean clone of commit 953d818, unless a line says otherwise; the datasheet (Documents)
+gives the same run's figures as min, typ and max. Every value of that run equals that of
+the clean-clone run of de63c72, the commit that added the model. bg_core and bg_amp were
 simulated from their extracted layouts (capacitance extracted, selft = 0 kept on the
 npn13G2 units) in every row whose bench holds them, the other blocks from their
 schematics; the column "netlist" says which. The run ended SIGNOFF PASS, 28 of 28 spec
@@ -195,9 +196,9 @@ file is maintained by hand from here on.
 
 ### CI time
 
-The clean-clone run of de63c72 took 10 min 53 s of wall time on this machine's 8 cores
-(`/usr/bin/time` around .ci/run): the spec rows of signoff/tinyrailwatch.toml 442 s (the
-model bench among them, about a minute a corner) and its two planted faults 58 s, all of
+The clean-clone run of 953d818 took 9 min 17 s of wall time on this machine's 8 cores
+(`/usr/bin/time` around .ci/run): the spec rows of signoff/tinyrailwatch.toml 373 s (the
+model bench among them, about a minute a corner) and its two planted faults 53 s, all of
 signoff/bandgap.toml (DRC, LVS, extraction, two rows, one fault) about 35 s by the times it
 printed, and make setup, pytest and make layout the rest, about 2.5 min by difference.
 

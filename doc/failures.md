@@ -84,7 +84,8 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
   singular at the nodesets, gmin and source stepping failed, and the op fell back to a
   pseudo-transient that left the start-up's 30 MOhm reference unsettled: at tt and 2.6 V
   vbg agreed within 0.3 mV but the rail current was 2.6% off the transient's end, so the
-  bench rightly printed nothing, and at 3.0 V the fallback itself stopped. bgloop now
+  bench rightly printed nothing, and at 3.0 V the fallback itself stopped (`signoff sim` of
+  bgloop at tt on the sources that became c40db05). bgloop now
   solves with KLU, which finds the op from the nodesets at once (vbg and current equal to
   the transient's end to the printed digit).
 
@@ -133,11 +134,13 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
 
 ## Model (bench model)
 
-- **The model's falling threshold moved by up to 1.1 mV from run to run.** ngspice stepped
+- **The model's falling threshold moved by up to 1.1 mV from run to run** (model bench runs
+  at tt while the model was written, not kept). ngspice stepped
   over the model's nRST edge, so the pin droop that the edge causes was read at different
   points. The gates now have a fixed width and delay, the bench places time points through
   the edge, and it reruns until the edge stays within 2 ns.
-- **The bandgap's block run fell into its dead state at slow.** With nodesets on the block's
+- **The bandgap's block run fell into its dead state at slow** (model bench runs while it
+  was written, not kept). With nodesets on the block's
   ports only, the op found the zero-current state. The bench now takes bgloop's list of
   internal nodesets and solves with KLU; it relies on those internal net names (xamp.o1 and
   the others), and fails with a message if one is gone.
@@ -149,6 +152,11 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
 - **A dead bias cell read as live in bgstart.** The dead-bias flag compared the probe with
   half of its own final current, so a cell that never started would have given 0. A final
   current under half a unit (0.25 uA) now counts as dead throughout. Found by reading.
+- **The divider bench stuck for over 10 minutes at ss_bcs** (`make crossings` on the sources
+  that became c40db05). At ss MOS, best-case rhigh and -40 C, Sparse 1.3 found the two
+  166-unit rhigh strings' matrix singular, and ngspice's pseudo-transient fallback did not
+  finish; the run was stopped. The divider alone gave its op at once. The bench now solves
+  with KLU and takes 0.6 s there.
 - **compdelay took 121 s at slow in the clean-clone run of a563f42** (18 to 20 s elsewhere).
   Its 5 ns print step also capped every time step at 5 ns, and at -40 C Sparse 1.3 found
   the divider string's matrix singular at the start. The bench now caps the step at
