@@ -44,7 +44,7 @@ setup:
 tables:
 	@case " $(DEVICES) " in *" $(DEV) "*) ;; *) echo "make tables: DEV='$(DEV)' is not one of: $(DEVICES)" >&2; exit 2;; esac
 	@if [ -z "$(L)" ]; then echo "make tables: give a length, as in L=1u" >&2; exit 2; fi
-	$(PYTHON) scripts/gmid_tables.py --dev $(DEV) --l $(L)
+	$(PYTHON) tables/gmid_tables.py --dev $(DEV) --l $(L)
 
 sim:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: BENCH='$(BENCH)' is not one of: $(BENCHES)" >&2; exit 2;; esac
@@ -77,13 +77,13 @@ layout: tools
 	  $(PYTHON) layout/$$block.py && \
 	  $(PYTHON) layout/check.py $$block && \
 	  signoff extract signoff/bandgap.toml $$block && \
-	  { case " $(HBT_DRAWN) " in *" $$block "*) $(PYTHON) scripts/extracted.py $$block;; esac; } \
+	  { case " $(HBT_DRAWN) " in *" $$block "*) $(PYTHON) layout/extracted.py $$block;; esac; } \
 	  || exit 1; \
 	done
-	$(PYTHON) scripts/layout_rules.py $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON) layout/layout_rules.py $(DRAWN:%=build/layout/%.gds)
 
 layout-plots: tools
-	@for block in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py $$block || exit 1; done
+	@for block in $(DRAWN); do $(PYTHON_EXE) layout/layout_png.py $$block || exit 1; done
 
 # crossings of the ranges, outside CI: each block's shortest bench, and the 5 us cold ramp at
 # the crossing's own temperature
@@ -119,12 +119,12 @@ ifeq ($(PARAMS),)
 	  echo "model fit at $$corner"; rm -rf build/model/fit-$$corner; \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --at fit_only=1 --out build/model/fit-$$corner \
 	    >build/model/fit-$$corner.log 2>&1; \
-	  $(PYTHON) scripts/model_bench.py collect build/model/fit-$$corner build/model/$$corner \
+	  $(PYTHON) model/model_bench.py collect build/model/fit-$$corner build/model/$$corner \
 	    || { echo "make model: no fit at $$corner; see build/model/fit-$$corner.log" >&2; exit 1; }; \
 	done
-	$(PYTHON) scripts/model_fit.py check $(CORNERS:%=build/model/%.params)
+	$(PYTHON) model/model_fit.py check $(CORNERS:%=build/model/%.params)
 else
-	$(PYTHON) scripts/model_fit.py check $(PARAMS)
+	$(PYTHON) model/model_fit.py check $(PARAMS)
 endif
 	openvaf model/tinyrailwatch.va -o build/model/tinyrailwatch.osdi
 
@@ -132,7 +132,7 @@ endif
 # 500 us, 10 ms and 100 ms cold ramps, at each corner, into build/model/sweeps/CORNER.csv
 model-sweeps: model
 	@for corner in $(CORNERS); do \
-	  $(PYTHON) scripts/model_bench.py sweeps --corner $$corner --params build/model/$$corner.params \
+	  $(PYTHON) model/model_bench.py sweeps --corner $$corner --params build/model/$$corner.params \
 	    --header build/model/$$corner.header.spice --osdi build/model/tinyrailwatch.osdi --out build/model/sweeps || exit 1; \
 	done
 
@@ -143,9 +143,9 @@ model-sweeps: model
 SWEEPS := $(CORNERS:%=build/model/sweeps/%.csv)
 
 # remade when the model, its bench or any block is newer than the records
-$(SWEEPS) &: model/tinyrailwatch.va scripts/model_bench.py scripts/model_fit.py $(wildcard ip/*.sp)
+$(SWEEPS) &: model/tinyrailwatch.va model/model_bench.py model/model_fit.py $(wildcard ip/*.sp)
 	$(MAKE) model-sweeps
 
 datasheet: $(SWEEPS)
 	@test -f build/signoff/tinyrailwatch/report.json || { echo "make datasheet: no sign-off run in build/signoff/tinyrailwatch; run make check first" >&2; exit 2; }
-	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) doc/datasheet.py

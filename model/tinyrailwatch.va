@@ -20,8 +20,8 @@
 //   I(VDD, VSS) = i_q + i_sw 4 good (1 - good)                      rest current, crowbar of the
 //                                                                    gates on good while it turns
 //
-// scripts/model_bench.py fits the parameters at a corner from block simulations, with
-// scripts/model_fit.py; the defaults below are typical values (tt, 27 C). Not fitted: tref and
+// model/model_bench.py fits the parameters at a corner from block simulations, with
+// model/model_fit.py; the defaults below are typical values (tt, 27 C). Not fitted: tref and
 // rail_ref (where the polynomial is taken), bg_width, bgok_width, r_dump, k_width, tau_schmitt,
 // w_logic and tau_gate, each far from what the falling threshold reads.
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import datasheet  # noqa: E402
 
 ROW = {"name": "vfall", "min": 2.65, "max": 2.85, "figure": "ramp.vfall_v"}

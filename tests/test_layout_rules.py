@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "layout_rules.py"
+SCRIPT = ROOT / "layout" / "layout_rules.py"
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import make_rule_cases  # noqa: E402
 

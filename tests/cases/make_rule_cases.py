@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Small SG13G2 GDS cases for scripts/layout_rules.py, written with gdstk into a given folder.
+"""Small SG13G2 GDS cases for layout/layout_rules.py, written with gdstk into a given folder.
 
 Usage: python3 tests/cases/make_rule_cases.py OUTDIR
 

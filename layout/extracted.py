@@ -1,6 +1,6 @@
 """Give every npn13G2 of an extracted block selft=0, as in the schematic.
 
-python3 scripts/extracted.py BLOCK
+python3 layout/extracted.py BLOCK
 reads build/extracted/BLOCK.spice (from `signoff extract signoff/bandgap.toml BLOCK`) and
 writes build/extracted/BLOCK.selft0.spice. The schematic sets selft=0 because the kit's
 self-heating node stalls the operating point at 1 uA, where a unit heats by microkelvin.
@@ -37,7 +37,7 @@ def with_selft(line):
 
 def main(arguments):
     if len(arguments) != 1:
-        print("usage: python3 scripts/extracted.py BLOCK", file=sys.stderr)
+        print("usage: python3 layout/extracted.py BLOCK", file=sys.stderr)
         return 2
     block = arguments[0]
     source = FOLDER / f"{block}.spice"
@@ -68,7 +68,7 @@ def main(arguments):
         return 1
     target = FOLDER / f"{block}.selft0.spice"
     target.write_text(f"* {block}: {source.name} with selft=0 on every npn13G2, "
-                      "written by scripts/extracted.py\n" + "\n".join(output) + "\n")
+                      "written by layout/extracted.py\n" + "\n".join(output) + "\n")
     print(f"{target}: selft=0 on {count} npn13G2")
     return 0
 

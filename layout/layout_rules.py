@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """Latch-up tie distance (LU.b) and wide-metal spacing of IHP SG13G2 layouts, measured apart from the kit's deck.
 
-Usage: python3 scripts/layout_rules.py build/layout/bg_core.gds [more.gds ...]
+Usage: python3 layout/layout_rules.py build/layout/bg_core.gds [more.gds ...]
 
 Prints 'name = number' figures in um for each file, then one verdict line. Exit 0 when both rules
 hold in every file, 1 on a violation (with its places), 2 when a file is missing, unreadable, has no
 top cell or lacks the layers the rules read.
 
-Layer definitions, from the kit's layout rules document (libs.doc/doc/SG13G2_os_layout_rules.pdf,
-section 4.2 and table 7.2.2) and its KLayout deck (libs.tech/klayout/tech/drc/ihp-sg13g2.drc, common
-derivations; rule_decks/feol/7_2_latchup.drc; rule_decks/sg13g2_maximal.drc for NAct and PAct):
+Layer definitions, from the kit's SG13G2 Layout Rules (section 4.2 and table 7.2.2, Latch-up)
+and its KLayout DRC deck (common derivations, the latch-up rules, the NAct and PAct layers):
   PWell        = NOT (NWell OR PWell:block) OR PWell:drawing
   nSD          = NOT (pSD OR nSD:block) OR nSD:drawing
   N+ area      = Activ AND nSD AND PWell
@@ -343,7 +342,7 @@ def prefixes(paths):
 
 def main(arguments):
     if not arguments or any(argument.startswith("-") for argument in arguments):
-        print("usage: python3 scripts/layout_rules.py LAYOUT.gds [more.gds ...]", file=sys.stderr)
+        print("usage: python3 layout/layout_rules.py LAYOUT.gds [more.gds ...]", file=sys.stderr)
         return 2
     errors, failed, violations = 0, 0, 0
     for path, prefix in zip(arguments, prefixes(arguments)):

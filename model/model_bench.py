@@ -10,7 +10,7 @@ with the corner's models in $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST:
      driver's resistance at 0.3 V; the comparator's DC gain; the sense path (divider,
      comparator, timer, logic, load) on that slope, for the tap's lag, nRST's fall and the pin's
      droop as it falls; the timer's charge and its Schmitt;
-  2. the fit (scripts/model_fit.py), OpenVAF, and runs of the model on the sense path's rail that
+  2. the fit (model/model_fit.py), OpenVAF, and runs of the model on the sense path's rail that
      set its output resistance to the sense path's nRST fall and its switching current to the
      pin's droop there;
   3. the model and the transistors through the falling part of bench ramp: cold ramp 0 -> vdd
@@ -37,11 +37,12 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_fit as fit  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "fixture.inc"
 TOP = ROOT / "ip" / "tinyrailwatch.sp"
 
@@ -599,7 +600,7 @@ def transistor_fall(corner, env):
 
 def note(corner):
     return (f"tinyrailwatch model parameters at corner {corner.name} ({corner.vdd:g} V, {corner.temp:g} C), fitted by\n"
-            f"scripts/model_bench.py from block simulations with {corner.header.name} and {corner.netlist.name}")
+            f"model/model_bench.py from block simulations with {corner.header.name} and {corner.netlist.name}")
 
 
 def bench(corner, fit_only=False):

@@ -1,6 +1,6 @@
 """Render build/layout/BLOCK.gds into doc/BLOCK_layout.png with the kit's layer colours.
 
-$PYTHON_EXE scripts/layout_png.py BLOCK [--width PIXELS]
+$PYTHON_EXE layout/layout_png.py BLOCK [--width PIXELS]
 Uses KLayout's LayoutView (klayout.lay) and the kit's sg13g2.lyp. Fails when the GDS, the
 layer file or the klayout module is missing, or when the PNG is not written or not under
 200 kB.

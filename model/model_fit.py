@@ -2,7 +2,7 @@
 """Fit of the Verilog-A model model/tinyrailwatch.va from block simulations, its parameter files,
 and the comparison of its falling threshold with the transistors'.
 
-Each fit takes what a block deck of scripts/model_bench.py wrote (wrdata tables and printed
+Each fit takes what a block deck of model/model_bench.py wrote (wrdata tables and printed
 figures) and returns model parameters by their names in the .va file. A missing, garbled or
 implausible block result raises FitError, never a default.
 
@@ -16,10 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 VA = ROOT / "model" / "tinyrailwatch.va"
 LOW = measure.LOW
 

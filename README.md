@@ -53,6 +53,21 @@ commit a563f42 (bg_core and bg_amp extracted); the divider's and the timer's are
 not changed since). ip/tinyrailwatch.sp wires the leaves (VDD VSS NRST) with estimated wire
 loads between blocks.
 
+## Views
+
+Each tool sits beside the view it serves:
+
+| folder | what it holds | its tools |
+|---|---|---|
+| ip/ | the blocks, one hand-written SPICE subcircuit a file, and ip/tinyrailwatch.sp | rail_div.py, which types out rail_div.sp |
+| benches/ | the ngspice decks and fixture.inc | measure.py, the figures of the whole-monitor benches from their waveforms (their post script) |
+| layout/ | the gdstk scripts of bg_core and bg_amp, kit.py (kit cells and helpers), check.py (kit DRC and LVS) | layout_rules.py (LU.b and wide-metal spacing), extracted.py (selft = 0 on the extracted npn13G2), layout_png.py (the pictures) |
+| model/ | the Verilog-A model | model_bench.py (the bench model), model_fit.py (the fit and the parameter-file check) |
+| tables/ | the gm/ID tables | gmid_tables.py (make tables) |
+| doc/ | the documents and their plots | datasheet.py (make datasheet), crossings_doc.py (Range crossings) |
+
+signoff/ and crossings/ hold the sign-off configurations, and tests/ the pytest suite.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on
@@ -113,7 +128,7 @@ The drawn blocks, in signoff/bandgap.toml (kind analog), in the same run: DRC, L
 extraction pass on bg_core and bg_amp; vbg_span (1.5 to 4.3 mV) and amp_gain (101.0 to
 103.6 dB) are met on each block alone; the planted layout fault is caught by LVS. It ended
 SIGNOFF PASS. The specification's two layout rules, measured by our own script
-(scripts/layout_rules.py) in make layout of the same run: LU.b, farthest N+ point from a
+(layout/layout_rules.py) in make layout of the same run: LU.b, farthest N+ point from a
 substrate tie 3.68 um in bg_core and 12.0 um in bg_amp (limit 20 um); wide-metal spacing
 met with the least margin 0.06 um (Metal2 in bg_amp).
 
@@ -144,8 +159,8 @@ places the kit's own cells (the npn13G2 cell from the kit's GDS; the MOS, rppd a
 cap_cmim PCells made through KLayout one at a time) and wires them by hand-chosen
 coordinates. It then runs the kit's KLayout DRC (one thread) and LVS (run_lvs.py, deep
 mode) on each through layout/check.py, extracts each with `signoff extract`, gives the
-extracted bg_core selft = 0 on every npn13G2 as in the schematic (scripts/extracted.py),
-and measures the two layout rules that the specification names (scripts/layout_rules.py).
+extracted bg_core selft = 0 on every npn13G2 as in the schematic (layout/extracted.py),
+and measures the two layout rules that the specification names (layout/layout_rules.py).
 GDS and extraction output stay in build/. `make layout-plots` writes the two pictures:
 
 - doc/bg_core_layout.png: the 9 x 9 npn13G2 array (8 Q1, 64 Q2, 8 Q3, a centre dummy),
@@ -189,8 +204,9 @@ Other targets:
 make layout needs KLayout, the kit under PDK_ROOT and PYTHON_EXE (a Python with the klayout
 module); the klayout and gdstk packages come into build/venv with make setup.
 
-The tables in tables/ were written by scripts/gmid_tables.py and are the ones cited beside
-the devices. ip/rail_div.sp is typed out by scripts/rail_div.py from its unit counts.
+The tables in tables/ were written by tables/gmid_tables.py and are the ones cited beside
+the devices. ip/rail_div.sp is typed out by its generator beside it, ip/rail_div.py, from its
+unit counts (`python3 ip/rail_div.py`).
 ip/bg_core.sp's resistor strings were typed by a one-off script that is not kept, and the
 file is maintained by hand from here on.
 
@@ -211,11 +227,11 @@ the comparator as a tanh of the tap against vbg with its trip offset, bgok as a 
 in the rail, the timer as a current into a capacitor with a smooth Schmitt, and nRST through
 a push-pull resistance into the load. Its equations head the file.
 
-The bench model (scripts/model_bench.py, a command bench) fits it at the corner it is
+The bench model (model/model_bench.py, a command bench) fits it at the corner it is
 given: it simulates the blocks through the corner's models (divider ratios, the bandgap over
 rail and temperature, the comparator's trip on the ramp bench's slope and its gain, the
 sense path's tap lag and pin droop, the timer's charge and thresholds), fits the parameters
-(scripts/model_fit.py), compiles the model with OpenVAF, then runs the model and the
+(model/model_fit.py), compiles the model with OpenVAF, then runs the model and the
 transistors through the falling part of the ramp bench and prints both thresholds and
 their difference. Benches share no results, so it simulates all of that on each run (about
 a minute a corner). The model's own terms for the 8.8 mV between vfall and 2.752 V at tt
@@ -228,7 +244,7 @@ of the commit that added the model).
 
 Each bench is a plain ngspice deck in benches/, and benches/fixture.inc holds the rail
 feed (10 ohm, 1 nH, 20 pF at the pin) and the nRST load (four sg13_hv inverters and
-200 fF). Whole-monitor decks write their waveforms with wrdata, and scripts/measure.py
+200 fF). Whole-monitor decks write their waveforms with wrdata, and benches/measure.py
 turns them into figures, printing nothing for an event that did not happen.
 
 Times a run are from the clean-clone run of a563f42 (from each run folder's file times,

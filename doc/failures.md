@@ -20,7 +20,7 @@ not kept, and the figures after a fix are the sign-off run's that the README nam
   rose over the tap and good fell for a whole release delay (step_nrst_share -0.004). The
   same change fixed it (0.9998).
 - **Falling threshold at 2.63 V.** The divider was set for a 1.090 V bandgap, and the core
-  settles at 1.044 V. The string is now typed by scripts/rail_div.py with 63 of 166 units
+  settles at 1.044 V. The string is now typed by ip/rail_div.py with 63 of 166 units
   below the tap and 60 of 163 with the foot shorted.
 - **bg_settle_us of 38 us on the 500 us ramp.** The comparator's input pair kicked vbg by
   14 mV for 100 ns as good switched, which the 1% window counts. A 1 pF capacitor now
