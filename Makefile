@@ -7,7 +7,7 @@ PYTHON   ?= python3
 
 # the project's Python packages live in a venv of the checkout once make setup has run
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-BENCHES  := ramp drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer model
+BENCHES  := ramp thresh drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer model
 CORNERS  := tt slow fast
 DEVICES  := nmos pmos
 DRAWN    := bg_core bg_amp

@@ -48,13 +48,14 @@ iinj 0 ctl dc 0 ac 0
 * operating point guesses, set from the end of the transient
 .param ns_pg=0 ns_ctl=0 ns_amp=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_nb=0 ns_pb=0 ns_pa=0 ns_bs=0
 .param ns_bgok=0 ns_kick=0 ns_tap=0 ns_good=0 ns_ng=0 ns_nr=0 ns_o1=0 ns_d1=0 ns_tail=0
-.param ns_z=0 ns_hs=0 ns_e2=0 ns_e3=0 ns_n0=0 ns_ck=0 ns_kn=0 ns_cg=0 ns_bk=0 ns_bg=0
+.param ns_z=0 ns_hs=0 ns_sa=0 ns_sb=0 ns_e2=0 ns_e3=0 ns_n0=0 ns_ck=0 ns_kn=0 ns_cg=0 ns_bk=0 ns_bg=0
 .param ns_kb=0 ns_sr=0 ns_r1=0 ns_sng=0 ns_ctail=0 ns_cmirror=0 ns_cfirst=0 ns_csecond=0
 .nodeset v(pg)={ns_pg} v(ctl)={ns_ctl} v(amp)={ns_amp} v(va)={ns_va} v(vb)={ns_vb}
 .nodeset v(vbg)={ns_vbg} v(nb)={ns_nb} v(pb)={ns_pb} v(pa)={ns_pa} v(bs)={ns_bs}
 .nodeset v(bgok)={ns_bgok} v(kick)={ns_kick} v(tap)={ns_tap} v(good)={ns_good}
 .nodeset v(xbias.ng)={ns_ng} v(xbias.nr)={ns_nr} v(xamp.o1)={ns_o1} v(xamp.d1)={ns_d1}
 .nodeset v(xamp.tail)={ns_tail} v(xamp.z)={ns_z} v(xamp.hs)={ns_hs} v(xcore.e2)={ns_e2}
+.nodeset v(xamp.sa)={ns_sa} v(xamp.sb)={ns_sb}
 .nodeset v(xcore.e3)={ns_e3} v(xstart.n0)={ns_n0} v(xstart.ck)={ns_ck} v(xstart.kn)={ns_kn}
 .nodeset v(xstart.cg)={ns_cg} v(xstart.bk)={ns_bk} v(xstart.bg)={ns_bg} v(xstart.kb)={ns_kb}
 .nodeset v(xstart.sr)={ns_sr} v(xstart.r1)={ns_r1} v(xstart.ng)={ns_sng}
@@ -114,6 +115,10 @@ let tmp = v(xamp.z)[k]
 alterparam ns_z = $&tmp
 let tmp = v(xamp.hs)[k]
 alterparam ns_hs = $&tmp
+let tmp = v(xamp.sa)[k]
+alterparam ns_sa = $&tmp
+let tmp = v(xamp.sb)[k]
+alterparam ns_sb = $&tmp
 let tmp = v(xcore.e2)[k]
 alterparam ns_e2 = $&tmp
 let tmp = v(xcore.e3)[k]

@@ -102,16 +102,10 @@ def phases(time, source):
 
 # benches
 
-def ramp(waves):
-    time, source, rail, nrst, good, vbg = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(x1.good)", "v(x1.vbg)")
-    collectors = [waves[name] for name in waves if name.startswith("v(x1.xcore.") or name == "v(x1.va)"]
-    if not collectors:
-        raise MeasureError("the waveform file has no collector of the bandgap core")
-    phase = phases(time, source)
-    if phase["rises"] is None:
-        raise MeasureError("the rail source never rises after the fall")
+def thresholds(time, rail, nrst, good, phase):
+    """Falling threshold (nRST through 0.3 V on the slow fall), rising threshold (good through half
+    the rail on the slow rise) and their difference, with the moment good rises."""
     figures = []
-
     released = value_at(time, nrst, phase["leaves"])
     falls = crossing(time, nrst, LOW, "down", phase["leaves"]) if released is not None and released > LOW else None
     vfall = value_at(time, rail, falls) if falls is not None and falls < phase["rises"] else None
@@ -123,6 +117,26 @@ def ramp(waves):
         figures.append(("vrise_v", vrise))
     if vfall is not None and vrise is not None:
         figures.append(("hyst_mv", 1000 * (vrise - vfall)))
+    return figures, vfall, vrise, good_rises
+
+
+def thresh(waves):
+    time, source, rail, nrst, good = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(x1.good)")
+    phase = phases(time, source)
+    if phase["rises"] is None:
+        raise MeasureError("the rail source never rises after the fall")
+    return thresholds(time, rail, nrst, good, phase)[0]
+
+
+def ramp(waves):
+    time, source, rail, nrst, good, vbg = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(x1.good)", "v(x1.vbg)")
+    collectors = [waves[name] for name in waves if name.startswith("v(x1.xcore.") or name == "v(x1.va)"]
+    if not collectors:
+        raise MeasureError("the waveform file has no collector of the bandgap core")
+    phase = phases(time, source)
+    if phase["rises"] is None:
+        raise MeasureError("the rail source never rises after the fall")
+    figures, vfall, vrise, good_rises = thresholds(time, rail, nrst, good, phase)
 
     if vfall is not None:
         window = (time <= phase["reached"]) & (rail >= 1.2) & (rail <= vfall)
@@ -257,7 +271,7 @@ def dip(waves):
     return figures + [("dip_runts", runts), ("dip_stuck", stuck)]
 
 
-BENCHES = {"ramp": ramp, "drop": drop, "idd": idd, "cycle": cycle, "step": step, "dip": dip}
+BENCHES = {"ramp": ramp, "thresh": thresh, "drop": drop, "idd": idd, "cycle": cycle, "step": step, "dip": dip}
 
 
 def main(argv=None):

@@ -276,23 +276,61 @@ def plot_loop(run):
                   "Bandgap loop gain at tt, 3.3 V, bench bgloop (extracted core)", "datasheet_loop.png")
 
 
-def plot_mismatch(values):
-    samples = [value for _, value in values.get("vfall_mc", [])]
-    if len(samples) < 2:
-        raise DatasheetError("spec/values.csv holds no vfall_mc samples")
-    row = next((row for row in spec_rows() if row["name"] == "vfall_mc"), None)
+def read_samples(run, bench="thresh", figure="vfall_v"):
+    """{corner: [value of each mismatch sample]} from the post logs of a bench's sample runs."""
+    samples = {}
+    for corner in CORNERS:
+        for folder in sorted((run / "spec" / bench).glob(f"{corner}_sample_*")):
+            log = folder / "post.log"
+            lines = log.read_text().splitlines() if log.is_file() else []
+            found = [line.split("=", 1)[1] for line in lines if line.split("=", 1)[0].strip() == figure]
+            if len(found) != 1:
+                raise DatasheetError(f"{folder}: {len(found)} lines of {figure}")
+            try:
+                samples.setdefault(corner, []).append(float(found[0]))
+            except ValueError:
+                raise DatasheetError(f"{folder}: {figure} is not a number") from None
+    missing = [corner for corner in CORNERS if len(samples.get(corner, [])) < 2]
+    if missing:
+        raise DatasheetError(f"{run}: no {bench} mismatch samples at {', '.join(missing)}")
+    return samples
+
+
+def plot_mismatch(run):
+    samples = read_samples(run)
+    row = next((row for row in spec_rows() if row["name"] == "vfall_3s"), None)
     if row is None or "min" not in row or "max" not in row:
-        raise DatasheetError("the configuration has no vfall_mc row with both limits")
+        raise DatasheetError("the configuration has no vfall_3s row with both limits")
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.hist(samples, bins=12, color="C0")
+    for index, corner in enumerate(CORNERS):
+        values = samples[corner]
+        mean, sigma = statistics.fmean(values), statistics.stdev(values)
+        axes.plot(values, [index] * len(values), "o", color=f"C{index}", alpha=0.6, markersize=4)
+        axes.errorbar([mean], [index + 0.25], xerr=[[3 * sigma], [3 * sigma]], fmt="s", color=f"C{index}",
+                      capsize=4)
     for limit in (row["min"], row["max"]):
         axes.axvline(limit, color="C3", linestyle="--")
-    return finish(figure, axes, "vfall (V)", "samples",
-                  f"Falling threshold, {len(samples)} mismatch samples at tt (extracted core)",
+    axes.set_yticks(range(len(CORNERS)), [f"{corner}, {len(samples[corner])}" for corner in CORNERS])
+    axes.set_ylim(-0.6, len(CORNERS) - 0.2)
+    return finish(figure, axes, "vfall (V)", "corner, samples",
+                  "Falling threshold over mismatch, bench thresh, mean +- 3 sigma (extracted core)",
                   "datasheet_mismatch.png")
 
 
 # the document
+
+def block_size(block):
+    """Width and height of a drawn block, from its GDS in build/layout."""
+    path = ROOT / "build" / "layout" / f"{block}.gds"
+    if not path.is_file():
+        raise DatasheetError(f"no {path}; run make layout first")
+    import gdstk
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+    if block not in cells:
+        raise DatasheetError(f"{path} has no cell {block}")
+    (x0, y0), (x1, y1) = cells[block].bounding_box()
+    return f"{x1 - x0:.0f} x {y1 - y0:.0f} um"
+
 
 def model_lines(values, sweeps):
     lines = ["| corner | vfall, model, -40 to 125 C | after a 10 ms ramp | after a 100 ms ramp |",
@@ -379,6 +417,7 @@ def main(arguments):
         extracted = extracted_benches(run)
         sweeps = read_sweeps(Path(args.sweeps))
         out = document(commit, values, extracted, sweeps)
+        sizes = {block: block_size(block) for block in ("bg_core", "bg_amp")}
         plots = [
             (plot_vbg(run), "vbg against temperature at the three corners (bench bgtemp)."),
             (plot_thresholds(values, sweeps), "Falling and rising thresholds against temperature: "
@@ -387,8 +426,8 @@ def main(arguments):
              "overshoots while the start-up kick drives the core and then settles (row bg_start); nRST "
              "stays low through it, because vbg above the tap reads as a low rail."),
             (plot_loop(run), "Bandgap loop gain and phase at tt, 3.3 V (bench bgloop)."),
-            (plot_mismatch(values), "Falling threshold over the 30 mismatch samples at tt, with the "
-             "specification's limits."),
+            (plot_mismatch(run), "Falling threshold of each of the 30 mismatch samples at tt, slow and "
+             "fast (points), their mean +- 3 sigma (bars) and the specification's limits."),
         ]
     except DatasheetError as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
@@ -396,8 +435,8 @@ def main(arguments):
     for number, (path, caption) in enumerate(plots, 1):
         out += [f"![Figure {number}]({path.name})", "", f"Figure {number}. {caption}", ""]
     out += ["## Layout", "",
-            "bg_core (180 x 95 um) and bg_amp (137 x 110 um), drawn from the kit's own cells; DRC",
-            "clean and LVS matched in the same make check.", "",
+            f"bg_core ({sizes['bg_core']}) and bg_amp ({sizes['bg_amp']}), drawn from the kit's "
+            "own cells; DRC", "clean and LVS matched in the same make check.", "",
             "![bg_core layout](bg_core_layout.png)", "", "![bg_amp layout](bg_amp_layout.png)", ""]
     (DOC / "datasheet.md").write_text("\n".join(out).rstrip() + "\n")
     print(f"{DOC / 'datasheet.md'}: from the run of {commit}, {len(plots)} plots")

@@ -14,10 +14,17 @@ xmpt tail pb VDD VDD sg13_hv_pmos w=2u l=5u
 xmpa o1 inp tail VDD sg13_hv_pmos w=80u l=5u
 xmpb d1 inn tail VDD sg13_hv_pmos w=80u l=5u
 
-* mirror load
-* 12.5 nA/um at L 8u, gm/ID 21 (nmos_L8u table)
-xmna d1 d1 VSS VSS sg13_hv_nmos w=20u l=8u
-xmnb o1 d1 VSS VSS sg13_hv_nmos w=20u l=8u
+* mirror load, degenerated
+* 12.5 nA/um at L 8u, gm/ID 21 (nmos_L8u table), gm 5.1 uS
+* The mirror's VT mismatch was two thirds of the amplifier's offset, and the offset is worth
+* 15 times itself at the rail. An rhigh of half of 1/gm under each side cuts the mirror's
+* share by 1.5; a mirror 2.3 times larger would do the same and lower its pole further. With
+* a whole 1/gm, bench bgloop found no operating point from its nodesets at tt, 3.6 V.
+xmna d1 d1 sa VSS sg13_hv_nmos w=20u l=8u
+xmnb o1 d1 sb VSS sg13_hv_nmos w=20u l=8u
+* 72 squares of rhigh, about 100 kOhm, 25 mV at 0.25 uA
+xrsa sa VSS VSS rhigh w=1u l=72u b=0
+xrsb sb VSS VSS rhigh w=1u l=72u b=0
 
 * start-up pull on o1, two nb units while hold is high
 * With the core dead the pair sees no sign and o1 drifts up with out through Cc, so the second

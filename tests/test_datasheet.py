@@ -51,3 +51,35 @@ def test_missing_and_garbled_results_fail(tmp_path):
         datasheet.read_columns(tmp_path / "wave.txt", ["time", "v(pin)"])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_columns(tmp_path / "wave.txt", ["time", "v(nrst)"])
+
+
+def write_samples(run, corner, values, text="vfall_v = {value}\nvrise_v = 2.84\n"):
+    for index, value in enumerate(values, 1):
+        folder = run / "spec" / "thresh" / f"{corner}_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text.format(value=value))
+
+
+def test_samples_are_read_at_every_corner(tmp_path):
+    for corner, values in (("tt", [2.74, 2.75]), ("slow", [2.76, 2.71, 2.79]), ("fast", [2.70, 2.73])):
+        write_samples(tmp_path, corner, values)
+    samples = datasheet.read_samples(tmp_path)
+    assert sorted(samples["slow"]) == [2.71, 2.76, 2.79]
+    assert sorted(samples["fast"]) == [2.70, 2.73]
+
+
+def test_a_missing_corner_or_a_garbled_sample_fails(tmp_path):
+    write_samples(tmp_path / "a", "tt", [2.74, 2.75])
+    write_samples(tmp_path / "a", "slow", [2.74, 2.75])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_samples(tmp_path / "a")
+    for corner in ("tt", "slow"):
+        write_samples(tmp_path / "b", corner, [2.74, 2.75])
+    write_samples(tmp_path / "b", "fast", [2.74, 2.75], text="vfall_v = {value}x\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_samples(tmp_path / "b")
+    for corner in ("tt", "slow"):
+        write_samples(tmp_path / "c", corner, [2.74, 2.75])
+    write_samples(tmp_path / "c", "fast", [2.74, 2.75], text="vrise_v = 2.84\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_samples(tmp_path / "c")

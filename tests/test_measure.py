@@ -69,6 +69,37 @@ def test_ramp_known_thresholds(tmp_path):
     assert found["vce_max_v"] == [pytest.approx(0.71, abs=1e-6)]
 
 
+def thresh_waves(vfall=2.75, vrise=2.83, delay=20e-6):
+    step = 0.1e-6
+    time = np.arange(0, 1.0e-3, step)
+    source = pwl(time, [(0, 0), (5e-6, 3.3), (55e-6, 3.3), (56.5e-6, 3.0), (506.5e-6, 2.55), (506.75e-6, 2.5),
+                        (516.75e-6, 2.5), (517e-6, 2.55), (967e-6, 3.0), (1.0e-3, 3.0)])
+    good, nrst = monitor(time, source, vfall, vrise, delay, step)
+    return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst, "v(x1.good)": good}
+
+
+def test_thresh_known_thresholds_in_both_orders(tmp_path):
+    found = figures(measure.thresh(measure.read_waves(write(tmp_path / "wave.txt", thresh_waves()))))
+    assert found == {"vfall_v": [pytest.approx(2.75, abs=2e-3)], "vrise_v": [pytest.approx(2.83, abs=2e-3)],
+                     "hyst_mv": [pytest.approx(80, abs=3)]}
+    wider = figures(measure.thresh(thresh_waves(vfall=2.70, vrise=2.90)))
+    assert wider["vfall_v"] == [pytest.approx(2.70, abs=2e-3)]
+    assert wider["hyst_mv"] == [pytest.approx(200, abs=3)]
+
+
+def test_thresh_prints_nothing_when_nrst_is_not_released_before_the_fall():
+    found = figures(measure.thresh(thresh_waves(delay=60e-6)))
+    assert "vfall_v" not in found and "hyst_mv" not in found
+    assert found["vrise_v"] == [pytest.approx(2.83, abs=2e-3)]
+
+
+def test_thresh_needs_the_comparator_output():
+    waves = thresh_waves()
+    del waves["v(x1.good)"]
+    with pytest.raises(measure.MeasureError):
+        measure.thresh(waves)
+
+
 def test_ramp_sees_a_higher_threshold_and_longer_delay():
     waves = ramp_waves(vfall=2.70, vrise=2.90, delay=35e-6)
     found = figures(measure.ramp(waves))

@@ -1,0 +1,36 @@
+thresh: settled monitor, slow fall and rise through the thresholds only
+.include ip/tinyrailwatch.sp
+.include benches/fixture.inc
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+
+.param slow=1e3
+.param fast=2e5
+
+* settled start: a 5 us cold ramp and a 50 us hold release nRST at every corner (delay
+* under 31 us), then the slow window of bench ramp, 2.55 V to 3.0 V at 1 V/ms each way
+.param tup=5u
+.param thold={tup+50u}
+.param ttop={thold+max((vdd-3.0)/fast, 10n)}
+.param tlow={ttop+0.45/slow}
+.param tbot={tlow+0.05/fast}
+.param tback={tbot+10u}
+.param trise={tback+0.05/fast}
+.param tthree={trise+0.45/slow}
+.param tstop={tthree+5u}
+
+vsrc src 0 pwl(0 0 {tup} {vdd} {thold} {vdd} {ttop} 3.0 {tlow} 2.55 {tbot} 2.5 {tback} 2.5
++ {trise} 2.55 {tthree} 3.0 {tstop} 3.0)
+xfeed src pin 0 rail_feed
+x1 pin 0 nrst tinyrailwatch
+xload pin 0 nrst nrst_load
+
+.tran 0.2u {tstop} 0 0.5u uic
+
+.control
+save v(src) v(pin) v(nrst) v(x1.good)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(src) v(pin) v(nrst) v(x1.good)
+.endc
+.end
