@@ -117,7 +117,7 @@ def polyval(coefficients, x, centre=0.0):
 
 # bandgap
 
-def fit_bandgap(ramp, rail_sweeps, temperature_sweeps, rail_ref, tref, degree=3, residual_max=0.5e-3):
+def fit_bandgap(ramp, rail_sweeps, temperature_sweeps, rail_ref, tref, degree=4, residual_max=0.5e-3):
     """vbg(T) at rail_ref as a polynomial about tref, its rail slope, the rail at which it starts and bgok's rail.
 
     ramp: the cold start (time, v(pin), v(vbg), v(bgok)); rail_sweeps: DC sweeps of the rail (v-sweep, v(vbg));

@@ -5,7 +5,7 @@
 // them wrong). Every state is a node whose voltage is the state, relaxed by ddt.
 //
 // Equations, with rail = V(VDD, VSS) and dT = T - tref:
-//   vbg   = (vbg0 + vbg1 dT + vbg2 dT^2 + vbg3 dT^3 + vbg_rail (rail - rail_ref)) * on(rail)
+//   vbg   = (vbg0 + vbg1 dT + vbg2 dT^2 + vbg3 dT^3 + vbg4 dT^4 + vbg_rail (rail - rail_ref)) * on(rail)
 //   ratio = ratio_rise + (ratio_fall - ratio_rise) * good        hysteresis: hys = NOT good
 //   tap   : tau_tap d(tap)/dt = ratio rail - tap                 the string's lag
 //   good  : tau_comp d(good)/dt = 1/2 (1 + tanh((tap - vbg - vos(T)) / vwidth)) - good
@@ -39,6 +39,7 @@ module tinyrailwatch(VDD, VSS, NRST);
     parameter real vbg1 = 0.0 from (-1e-3:1e-3);
     parameter real vbg2 = 0.0 from (-1e-4:1e-4);
     parameter real vbg3 = 0.0 from (-1e-5:1e-5);
+    parameter real vbg4 = 0.0 from (-1e-7:1e-7);
     parameter real vbg_rail = 0.0 from (-0.1:0.1);
     parameter real rail_ref = 2.75 from (1.0:5.0);
     parameter real bg_on = 1.66 from (0.5:3.0);
@@ -98,7 +99,7 @@ module tinyrailwatch(VDD, VSS, NRST);
 
         // bandgap reference
         on = 0.5*(1 + tanh((rail - bg_on)/bg_width));
-        vbg = (vbg0 + dt*(vbg1 + dt*(vbg2 + dt*vbg3)) + vbg_rail*(rail - rail_ref))*on;
+        vbg = (vbg0 + dt*(vbg1 + dt*(vbg2 + dt*(vbg3 + dt*vbg4))) + vbg_rail*(rail - rail_ref))*on;
 
         // divider with hysteresis through the switched ratio
         ratio = ratio_rise + (ratio_fall - ratio_rise)*V(good, VSS);

@@ -221,7 +221,7 @@ printed, and make setup, pytest and make layout the rest, about 2.5 min by diffe
 ## Model
 
 model/tinyrailwatch.va is a Verilog-A model of the monitor with continuous expressions
-only (ports VDD VSS NRST). It reads like the circuit's equations: vbg as a cubic in
+only (ports VDD VSS NRST). It reads like the circuit's equations: vbg as a quartic in
 temperature with a rail term, the divider's two ratios switched by good, the string's lag,
 the comparator as a tanh of the tap against vbg with its trip offset, bgok as a smooth step
 in the rail, the timer as a current into a capacitor with a smooth Schmitt, and nRST through
