@@ -24,8 +24,9 @@ xfeed src pin 0 rail_feed
 x1 pin 0 nrst tinyrailwatch
 xload pin 0 nrst nrst_load
 
-* a 1 us step gives the same thresholds as bench ramp's 0.5 us to 0.1 mV, in 15% less time
-.tran 0.2u {tstop} 0 1u uic
+* bench ramp's 0.5 us step: at 1 us, 18 of 90 mismatch samples stopped on a step too small or
+* missed the fall
+.tran 0.2u {tstop} 0 0.5u uic
 
 .control
 save v(src) v(pin) v(nrst) v(x1.good)
