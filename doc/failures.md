@@ -82,14 +82,14 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   printed nothing. Options (KLU off, gmin, rshunt, itl1, more steps) did not help; an ideal
   200 kOhm failed the same way and 100 kOhm did not. The rhigh is now about 100 kOhm (half
   of 1/gm), which still takes the mirror's share down by 1.5.
-- **vfall_sigma is missed on the extracted core's draws.** The clean-clone sign-off run of
-  f12cbee gave 17.3 mV at tt (mean 2.7496 V, 2.710 to 2.784 V), 15.2 mV at slow and 20.6 mV at
-  fast, against 11.2 mV for the same circuit on the schematic's draws. The extracted netlist
-  lists its devices in another order, so each sample draws other values; 30 samples hold a
-  sigma to about 13%, and the two figures differ by more than that. vfall_3s is met at all
-  three corners (2.680 V is the lowest mean - 3 sigma, at fast). The row stays open in
-  signoff/pending after the three attempts above; the amplifier (9.1 mV) and the core's
-  legs (6.0 mV) are the next levers.
+- **vfall_sigma is missed on the extracted core's draws.** The clean-clone sign-off runs of
+  f12cbee and 44ecf6e gave 17.3 mV at tt (mean 2.7496 V, 2.710 to 2.784 V), 15.2 mV at slow
+  and 20.6 mV at fast, against 11.2 mV for the same circuit on the schematic's draws. The
+  extracted netlist lists its devices in another order, so each sample draws other values;
+  30 samples hold a sigma to about 13%, and the two figures differ by more than that.
+  vfall_3s is met at all three corners (2.680 V is the lowest mean - 3 sigma, at fast). The
+  row stays open in signoff/pending after the three attempts above; the amplifier (9.1 mV)
+  and the core's legs (6.0 mV) are the next levers.
 - **A comparator pair and mirror four times larger kicked vbg out of its 1% window.** Its
   input capacitance coupled 11 mV into vbg as good switched, and bg_settle_us on the 500 us
   ramp at tt became 38 us. The comparator keeps its size (its share is 3.6 mV).
@@ -193,6 +193,10 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
 
 ## Benches in general
 
+- **Bench thresh at a 1 us time step lost 18 of its 90 mismatch samples.** One run at tt
+  had matched the 0.5 us step to 0.1 mV in 15% less time, but in the clean-clone run of
+  8492cb5, 5 samples stopped on a step too small in an npn13G2 and 13 printed no vfall. The
+  bench keeps bench ramp's 0.5 us step.
 - **Bench refused at corner lists.** The timer and divider decks never used {vdd}, so the
   sign-off command could not tell them apart by corner. Each now has a phase at {vdd}.
 - **A dead bias cell read as live in bgstart.** The dead-bias flag compared the probe with
