@@ -313,7 +313,7 @@ def plot_mismatch(run):
     axes.set_yticks(range(len(CORNERS)), [f"{corner}, {len(samples[corner])}" for corner in CORNERS])
     axes.set_ylim(-0.6, len(CORNERS) - 0.2)
     return finish(figure, axes, "vfall (V)", "corner, samples",
-                  "Falling threshold over mismatch, bench thresh, mean +- 3 sigma (extracted core)",
+                  "vfall over mismatch, bench thresh (extracted core)",
                   "datasheet_mismatch.png")
 
 
