@@ -4,9 +4,9 @@
 * gate line, a pMOS diode fed by a transconductor from ctl
 * pg follows the rail on fast edges, so the core current holds. A Miller output on pg itself
 * lags the rail and starves or floods the core in a 1 us drop or step.
-* 1 uA/um at L 2u, gm/ID 8.7 (nmos_L2u table) at 3 uA in a 3u device; it is 1u wide, which
-* takes its gm down by about 1.5 and with it the loop's unity gain, to pay for the larger R1
-* below (53 to 57 deg at fast, 3.6 V) without a larger Cc, which would slow the start-up.
+* 3.2 uA/um at L 2u (nmos_L2u table). A 3u device at 1 uA/um, gm/ID 8.7, left the loop 42.7 deg
+* at fast, 3.6 V with Q1's second leg unit and the larger R1 below; this narrow one lowers
+* the loop's gain and unity gain instead of a larger Cc, which would slow the start-up.
 * Three leg units make the diode, 3.2 uA at gm/ID 10.7 (pmos_L10u table); with about 4.5 pF
 * of gates on pg that puts its pole near 1.2 MHz by hand, clear of the loop's unity gain.
 xmt pg ctl VSS VSS sg13_hv_nmos w=1u l=2u
