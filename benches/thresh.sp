@@ -24,8 +24,8 @@ xfeed src pin 0 rail_feed
 x1 pin 0 nrst tinyrailwatch
 xload pin 0 nrst nrst_load
 
-* bench ramp's 0.5 us step: at 1 us, 18 of 90 mismatch samples stopped on a step too small or
-* missed the fall
+* bench ramp's 0.5 us step: at 1 us, 5 of 90 mismatch samples stopped on a step too small and
+* in 13 the timer never released nRST before the fall
 .tran 0.2u {tstop} 0 0.5u uic
 
 .control

@@ -195,8 +195,10 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
 
 - **Bench thresh at a 1 us time step lost 18 of its 90 mismatch samples.** One run at tt
   had matched the 0.5 us step to 0.1 mV in 15% less time, but in the clean-clone run of
-  8492cb5, 5 samples stopped on a step too small in an npn13G2 and 13 printed no vfall. The
-  bench keeps bench ramp's 0.5 us step.
+  8492cb5, 5 samples stopped on a step too small in an npn13G2, and in 13 the timer released
+  nRST late (56 us) or not at all before the fall at 55 us, so no vfall was printed. At
+  0.5 us every sample of the run of 44ecf6e releases by 35.2 us (slow), 20 us before the
+  fall. The bench keeps bench ramp's 0.5 us step.
 - **Bench refused at corner lists.** The timer and divider decks never used {vdd}, so the
   sign-off command could not tell them apart by corner. Each now has a phase at {vdd}.
 - **A dead bias cell read as live in bgstart.** The dead-bias flag compared the probe with
