@@ -7,7 +7,7 @@ PYTHON   ?= python3
 
 # the project's Python packages live in a venv of the checkout once make setup has run
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-BENCHES  := ramp thresh drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer model
+BENCHES  := ramp thresh mr drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer mrin model
 CORNERS  := tt slow fast
 DEVICES  := nmos pmos
 DRAWN    := bg_core bg_amp
@@ -88,7 +88,7 @@ layout-plots: tools
 # crossings of the ranges, outside CI: each block's shortest bench, and the 5 us cold ramp at
 # the crossing's own temperature
 CROSSINGS       := ss_hot:125 ff_cold:-40 ff_low:125 ss_high:-40 ss_bcs:-40 ff_wcs:125
-CROSS_BENCHES   := biascell bgtemp ampol bgloop bgstart divider compdelay timer drop
+CROSS_BENCHES   := biascell bgtemp ampol bgloop bgstart divider compdelay timer mrin drop
 
 crossings:
 	@for entry in $(CROSSINGS); do \

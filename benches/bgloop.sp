@@ -20,9 +20,10 @@ xcore  pin 0 ctl pg va vb vbg bg_core
 xamp   pin 0 va vb amp nb pa kick bg_amp
 xstart pin 0 pg ctl pb bs bgok kick bg_start
 
-* loads on vbg: the comparator and the divider at its tap
-xdiv   pin 0 tap 0           rail_div
+* loads on vbg: both comparators and the divider at their taps, switches off as when released
+xdiv   pin 0 tap tapw 0 0    rail_div
 xcomp  pin 0 tap vbg good nb pa comp
+xcompw pin 0 tapw vbg warn nb pa comp
 
 * wire loads as in the top
 cw_pg   pg   0 8f
@@ -38,6 +39,8 @@ cw_bs   bs   0 4f
 cw_bgok bgok 0 6f
 cw_tap  tap  0 4f
 cw_good good 0 6f
+cw_tapw tapw 0 4f
+cw_warn warn 0 6f
 
 * probe: series voltage source and shunt current source at ctl
 * The current goes into the source's plus node; injected at its minus node, the formula below
@@ -50,6 +53,7 @@ iinj 0 ctl dc 0 ac 0
 .param ns_bgok=0 ns_kick=0 ns_tap=0 ns_good=0 ns_ng=0 ns_nr=0 ns_o1=0 ns_d1=0 ns_tail=0
 .param ns_z=0 ns_hs=0 ns_sa=0 ns_sb=0 ns_e2=0 ns_e3=0 ns_n0=0 ns_ck=0 ns_kn=0 ns_cg=0 ns_bk=0 ns_bg=0
 .param ns_kb=0 ns_sr=0 ns_r1=0 ns_sng=0 ns_ctail=0 ns_cmirror=0 ns_cfirst=0 ns_csecond=0
+.param ns_tapw=0 ns_warn=0 ns_wtail=0 ns_wmirror=0 ns_wfirst=0 ns_wsecond=0
 .nodeset v(pg)={ns_pg} v(ctl)={ns_ctl} v(amp)={ns_amp} v(va)={ns_va} v(vb)={ns_vb}
 .nodeset v(vbg)={ns_vbg} v(nb)={ns_nb} v(pb)={ns_pb} v(pa)={ns_pa} v(bs)={ns_bs}
 .nodeset v(bgok)={ns_bgok} v(kick)={ns_kick} v(tap)={ns_tap} v(good)={ns_good}
@@ -61,6 +65,8 @@ iinj 0 ctl dc 0 ac 0
 .nodeset v(xstart.sr)={ns_sr} v(xstart.r1)={ns_r1} v(xstart.ng)={ns_sng}
 .nodeset v(xcomp.tail)={ns_ctail} v(xcomp.mirror)={ns_cmirror} v(xcomp.first)={ns_cfirst}
 .nodeset v(xcomp.second)={ns_csecond}
+.nodeset v(tapw)={ns_tapw} v(warn)={ns_warn} v(xcompw.tail)={ns_wtail} v(xcompw.mirror)={ns_wmirror}
+.nodeset v(xcompw.first)={ns_wfirst} v(xcompw.second)={ns_wsecond}
 
 .control
 save all
@@ -151,6 +157,18 @@ let tmp = v(xcomp.first)[k]
 alterparam ns_cfirst = $&tmp
 let tmp = v(xcomp.second)[k]
 alterparam ns_csecond = $&tmp
+let tmp = v(tapw)[k]
+alterparam ns_tapw = $&tmp
+let tmp = v(warn)[k]
+alterparam ns_warn = $&tmp
+let tmp = v(xcompw.tail)[k]
+alterparam ns_wtail = $&tmp
+let tmp = v(xcompw.mirror)[k]
+alterparam ns_wmirror = $&tmp
+let tmp = v(xcompw.first)[k]
+alterparam ns_wfirst = $&tmp
+let tmp = v(xcompw.second)[k]
+alterparam ns_wsecond = $&tmp
 reset
 alter @vsrc[pwl] = [ 0 $&vrail 1 $&vrail ]
 

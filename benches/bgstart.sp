@@ -27,7 +27,7 @@ xstart vstart 0 pg ctl pb bs bgok kick bg_start
 vistart pin vstart 0
 
 * bgok load, the release logic with its other inputs held high
-xlogic pin 0 pin bgok pin run nrst hys rst_logic
+xlogic pin 0 pin pin bgok pin pin run nrst npfw hys hysw rst_logic
 
 * wire loads as in the top
 cw_pg   pg   0 8f

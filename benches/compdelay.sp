@@ -15,11 +15,11 @@ vmeas pin vc 0
 xdut vc 0 tap vbg good nb pb comp
 
 * tap: a 0.3 mV/us ramp through 1.044 V for the trip point, then 1.024 V to 1.064 V steps
-* with 10 ns edges, all through the divider's 0.79 MOhm
+* with 10 ns edges, all through the divider's 1.65 MOhm at tap (132 units below, 216 above)
 vstep step 0 pwl(0 1.024 8u 1.024 10u 1.041 30u 1.047 31u 1.024
 + 40u 1.024 40.01u 1.064 50u 1.064 50.01u 1.024
 + 80u 1.024 80.01u 1.064 90u 1.064 90.01u 1.024)
-rtap step tap 790k
+rtap step tap 1.65meg
 ctap tap 0 4f
 
 * vbg from a low-impedance reference
@@ -28,8 +28,8 @@ rref ref vbg 10k
 cvbg vbg 0 12f
 
 * load: rst_logic and the divider switch it drives
-xlogic pin 0 good pin 0 run nrst hys rst_logic
-xdiv pin 0 divtap hys rail_div
+xlogic pin 0 good pin pin pin 0 run nrst npfw hys hysw rst_logic
+xdiv pin 0 divtap divtapw hys hysw rail_div
 cgood good 0 6f
 chys hys 0 6f
 

@@ -18,7 +18,10 @@ cycle: power cycle of the whole monitor, six checkpoints
 vsrc src 0 pwl(0 0 {tup} {vdd} {tfast} {vdd} {tlow} 2.5 {tback} 2.5 {ttop} {vdd} {tslow} {vdd}
 + {tbot} 2.6 {tstay} 2.6 {tagain} {vdd} {tstop} {vdd})
 xfeed src pin 0 rail_feed
-x1 pin 0 nrst tinyrailwatch
+x1 pin 0 nrst nmr npfw tinyrailwatch
+* NMR open into 3 pF of pin load; NPFW into the same logic load as NRST
+xnmr nmr 0 nmr_open
+xloadw pin 0 npfw nrst_load
 xload pin 0 nrst nrst_load
 
 .tran 0.1u {tstop} 0 0.5u uic

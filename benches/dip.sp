@@ -18,7 +18,10 @@ vsrc src 0 pwl(0 0 5u {vdd} {t1} {vdd} {t1+edge} 2.6 {t1+edge+0.2u} 2.6 {t1+2*ed
 + {t4} {vdd} {t4+edge} 2.6 {t4+edge+2u} 2.6 {t4+2*edge+2u} {vdd}
 + {t5} {vdd} {t5+edge} 2.6 {t5+edge+5u} 2.6 {t5+2*edge+5u} {vdd} {tstop} {vdd})
 xfeed src pin 0 rail_feed
-x1 pin 0 nrst tinyrailwatch
+x1 pin 0 nrst nmr npfw tinyrailwatch
+* NMR open into 3 pF of pin load; NPFW into the same logic load as NRST
+xnmr nmr 0 nmr_open
+xloadw pin 0 npfw nrst_load
 xload pin 0 nrst nrst_load
 
 .tran 0.05u {tstop} 0 0.2u uic

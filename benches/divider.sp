@@ -1,8 +1,8 @@
-* divider: tap ratios, string current and switch resistance of rail_div, at 3.3 V, the corner's rail and the thresholds
+* divider: both tap ratios in each switch state, string current and switch resistance of rail_div
 .include benches/fixture.inc
 
 .options method=gear reltol=1e-4
-* KLU: at ss MOS, best-case rhigh and -40 C, Sparse 1.3 found the 2 x 166 rhigh string's
+* KLU: at ss MOS, best-case rhigh and -40 C, Sparse 1.3 found the rhigh strings'
 * matrix singular, and the fallback pseudo-transient ran for over 10 minutes (make crossings)
 .options klu
 
@@ -10,16 +10,22 @@
 vsrc src 0 3.3
 xfeed src pin 0 rail_feed
 
-* hys = 0, tap loaded by the comparator's input gate
+* switches open (hys = hysw = 0), each tap loaded by a comparator's input gate
 vmeas0 pin vd0 0
-xdiv0 vd0 0 tap0 0 rail_div
+xdiv0 vd0 0 tap0 tapw0 0 0 rail_div
 xcomp pin 0 tap0 ref good nb pb comp
+xcompw pin 0 tapw0 ref warn nb pb comp
 vref ref 0 1.044
 cgood good 0 6f
+cwarn warn 0 6f
 
-* hys = 1, the switch gate at the rail as rst_logic drives it
+* the warning switch closed (hysw = 1, as below the warning threshold)
 vmeas1 pin vd1 0
-xdiv1 vd1 0 tap1 vd1 rail_div
+xdiv1 vd1 0 tap1 tapw1 0 vd1 rail_div
+
+* both switches closed (hys = hysw = 1, as below the reset threshold), gates at the rail
+vmeas2 pin vd2 0
+xdiv2 vd2 0 tap2 tapw2 vd2 vd2 rail_div
 
 * bench bias, 0.5 uA into unit diodes
 ibn pin nb 0.5u
@@ -30,23 +36,28 @@ xmbp pb pb pin pin sg13_hv_pmos w=2u l=5u ng=1
 .csparam rail={vdd}
 
 .control
-save v(pin) v(tap0) v(tap1) v(xdiv1.foot) i(vmeas0)
+save v(pin) v(tap0) v(tapw0) v(tap1) v(tapw1) v(tap2) v(xdiv2.foot) v(xdiv2.footw) i(vmeas0)
 dc vsrc 2.5 3.7 0.01
-let ratio0 = v(tap0)/v(pin)
-let ratio1 = v(tap1)/v(pin)
+* each threshold's ratio in the switch state that the rail passes it in
+let rfall = v(tap1)/v(pin)
+let rrise = v(tap2)/v(pin)
+let rpfw = v(tapw0)/v(pin)
+let rpfw_rise = v(tapw1)/v(pin)
 let idiv = i(vmeas0)*1e6
-* 60 and 3 are the units from tap to foot and below foot; follow them if the counts move
-let ronpct = 100*v(xdiv1.foot)*60/(3*(v(tap1)-v(xdiv1.foot)))
-meas dc ratio_hys0 find ratio0 when v(pin)=3.3
-meas dc ratio_hys1 find ratio1 when v(pin)=3.3
+* switch resistance against its segment: 6 units from foot to footw, 132 from tap to foot
+let ronpct = 100*(v(xdiv2.foot)-v(xdiv2.footw))*132/(6*(v(tap2)-v(xdiv2.foot)))
+meas dc ratio_fall find rfall when v(pin)=2.75
+meas dc ratio_rise find rrise when v(pin)=2.83
+meas dc ratio_pfw find rpfw when v(pin)=2.89
+meas dc ratio_pfw_rise find rpfw_rise when v(pin)=2.91
 meas dc idiv_ua find idiv when v(pin)=3.3
 meas dc idiv_vdd_ua find idiv when v(pin)=$&rail
-meas dc ratio_hys0_2v75 find ratio0 when v(pin)=2.75
-meas dc ratio_hys1_2v83 find ratio1 when v(pin)=2.83
 meas dc switch_ron_pct find ronpct when v(pin)=2.83
-let vfall_nominal_v = 1.0443/ratio_hys0_2v75
-let vrise_nominal_v = 1.0443/ratio_hys1_2v83
-print vfall_nominal_v vrise_nominal_v
+let vfall_nominal_v = 1.0435/ratio_fall
+let vrise_nominal_v = 1.0435/ratio_rise
+let vpfw_nominal_v = 1.0435/ratio_pfw
+let vpfw_rise_nominal_v = 1.0435/ratio_pfw_rise
+print vfall_nominal_v vrise_nominal_v vpfw_nominal_v vpfw_rise_nominal_v
 .endc
 
 .end

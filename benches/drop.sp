@@ -10,7 +10,10 @@ drop: 1 us rail drop to 2.5 V after release
 
 vsrc src 0 pwl(0 0 {tup} {vdd} {tfall} {vdd} {tlow} 2.5 {tstop} 2.5)
 xfeed src pin 0 rail_feed
-x1 pin 0 nrst tinyrailwatch
+x1 pin 0 nrst nmr npfw tinyrailwatch
+* NMR open into 3 pF of pin load; NPFW into the same logic load as NRST
+xnmr nmr 0 nmr_open
+xloadw pin 0 npfw nrst_load
 xload pin 0 nrst nrst_load
 
 .tran 0.1u {tstop} 0 0.2u uic

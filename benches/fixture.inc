@@ -1,4 +1,4 @@
-* rail source impedance, pin decoupling and the logic load on NRST
+* rail source impedance, pin decoupling, the logic load on NRST and NPFW, and the open NMR pin
 
 * 10 ohm and 1 nH from the source, 20 pF of the rest of the rail at the pin
 .subckt rail_feed src pin gnd
@@ -19,3 +19,8 @@ xn4 o4 in gnd gnd sg13_hv_nmos w=1u l=0.45u
 xp4 o4 in vdd vdd sg13_hv_pmos w=2u l=0.45u
 cwire in gnd 200f
 .ends nrst_load
+
+* NMR left open: 3 pF of pin and board load, the case of every whole-monitor bench but mr
+.subckt nmr_open pin gnd
+cpin pin gnd 3p
+.ends nmr_open

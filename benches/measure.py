@@ -102,34 +102,51 @@ def phases(time, source):
 
 # benches
 
+def crossings(time, rail, falling, rising, phase):
+    """Rail levels at which 'falling' passes 0.3 V downward on the slow fall (once it was above 0.3 V
+    as the fall began) and 'rising' passes half the rail upward on the slow rise, with that moment."""
+    released = value_at(time, falling, phase["leaves"])
+    falls = crossing(time, falling, LOW, "down", phase["leaves"]) if released is not None and released > LOW else None
+    down = value_at(time, rail, falls) if falls is not None and falls < phase["rises"] else None
+    rises = crossing(time, rising - 0.5 * rail, 0.0, "up", phase["rises"])
+    up = value_at(time, rail, rises) if rises is not None else None
+    return down, up, rises
+
+
+def named(pairs):
+    return [(name, value) for name, value in pairs if value is not None]
+
+
 def thresholds(time, rail, nrst, good, phase):
     """Falling threshold (nRST through 0.3 V on the slow fall), rising threshold (good through half
     the rail on the slow rise) and their difference, with the moment good rises."""
-    figures = []
-    released = value_at(time, nrst, phase["leaves"])
-    falls = crossing(time, nrst, LOW, "down", phase["leaves"]) if released is not None and released > LOW else None
-    vfall = value_at(time, rail, falls) if falls is not None and falls < phase["rises"] else None
-    good_rises = crossing(time, good - 0.5 * rail, 0.0, "up", phase["rises"])
-    vrise = value_at(time, rail, good_rises) if good_rises is not None else None
-    if vfall is not None:
-        figures.append(("vfall_v", vfall))
-    if vrise is not None:
-        figures.append(("vrise_v", vrise))
-    if vfall is not None and vrise is not None:
-        figures.append(("hyst_mv", 1000 * (vrise - vfall)))
-    return figures, vfall, vrise, good_rises
+    vfall, vrise, good_rises = crossings(time, rail, nrst, good, phase)
+    hyst = 1000 * (vrise - vfall) if vfall is not None and vrise is not None else None
+    return named([("vfall_v", vfall), ("vrise_v", vrise), ("hyst_mv", hyst)]), vfall, vrise, good_rises
+
+
+def warnings(time, rail, npfw, phase, vfall):
+    """Falling warning threshold (NPFW through 0.3 V on the slow fall), rising warning threshold
+    (NPFW through half the rail on the slow rise), the warning's hysteresis and its lead over vfall."""
+    vpfw, vpfw_rise, _ = crossings(time, rail, npfw, npfw, phase)
+    hyst = 1000 * (vpfw_rise - vpfw) if vpfw is not None and vpfw_rise is not None else None
+    lead = 1000 * (vpfw - vfall) if vpfw is not None and vfall is not None else None
+    return named([("vpfw_v", vpfw), ("vpfw_rise_v", vpfw_rise), ("pfw_hyst_mv", hyst),
+                  ("pfw_lead_mv", lead)]), vpfw_rise
 
 
 def thresh(waves):
-    time, source, rail, nrst, good = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(x1.good)")
+    time, source, rail, nrst, good, npfw = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(x1.good)", "v(npfw)")
     phase = phases(time, source)
     if phase["rises"] is None:
         raise MeasureError("the rail source never rises after the fall")
-    return thresholds(time, rail, nrst, good, phase)[0]
+    figures, vfall, _, _ = thresholds(time, rail, nrst, good, phase)
+    return figures + warnings(time, rail, npfw, phase, vfall)[0]
 
 
 def ramp(waves):
-    time, source, rail, nrst, good, vbg = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(x1.good)", "v(x1.vbg)")
+    time, source, rail, nrst, good, vbg, npfw = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(x1.good)",
+                                                     "v(x1.vbg)", "v(npfw)")
     collectors = [waves[name] for name in waves if name.startswith("v(x1.xcore.") or name == "v(x1.va)"]
     if not collectors:
         raise MeasureError("the waveform file has no collector of the bandgap core")
@@ -137,6 +154,13 @@ def ramp(waves):
     if phase["rises"] is None:
         raise MeasureError("the rail source never rises after the fall")
     figures, vfall, vrise, good_rises = thresholds(time, rail, nrst, good, phase)
+    warned, vpfw_rise = warnings(time, rail, npfw, phase, vfall)
+    figures += warned
+
+    if vpfw_rise is not None:
+        window = (time <= phase["reached"]) & (rail >= 1.2) & (rail <= vpfw_rise)
+        if window.any():
+            figures.append(("npfw_low_max_v", float(npfw[window].max())))
 
     if vfall is not None:
         window = (time <= phase["reached"]) & (rail >= 1.2) & (rail <= vfall)
@@ -271,7 +295,61 @@ def dip(waves):
     return figures + [("dip_runts", runts), ("dip_stuck", stuck)]
 
 
-BENCHES = {"ramp": ramp, "thresh": thresh, "drop": drop, "idd": idd, "cycle": cycle, "step": step, "dip": dip}
+def mr(waves):
+    """Manual reset: NMR held low through the cold ramp, a short low pulse, then a press and its release.
+
+    NMR's edges are its crossings of half the rail; the first rise ends the hold. mr_hold_us is printed
+    only when nRST stayed under 0.3 V from a 1.2 V rail to that rise. mr_glitch_runts counts the falls
+    of nRST under 90% of the rail from the short pulse to the press, once nRST was released before the
+    pulse: a runt or a whole reset alike is an edge that the pulse must not make.
+    """
+    time, rail, nrst, nmr, current = need(waves, "time", "v(pin)", "v(nrst)", "v(nmr)", "i(vmeas)")
+    half = nmr - 0.5 * rail
+    start = crossing(time, rail, 1.2, "up")
+    if start is None:
+        raise MeasureError("the rail never reaches 1.2 V")
+    edges = []
+    moment = start
+    for direction in ("up", "down", "up", "down", "up"):
+        moment = crossing(time, half, 0.0, direction, moment + 1e-9) if moment is not None else None
+        edges.append(moment)
+    hold_end, pulse, pulse_end, press, release = edges
+    if None in edges:
+        raise MeasureError("NMR lacks one of its five edges: hold end, pulse, pulse end, press, release")
+    figures = []
+
+    hold_max = float(nrst[(time >= start) & (time <= hold_end)].max())
+    figures.append(("mr_hold_nrst_max_v", hold_max))
+    freed = crossing(time, nrst - 0.5 * rail, 0.0, "up", hold_end, pulse)
+    if hold_max < LOW and freed is not None:
+        figures.append(("mr_hold_us", 1e6 * (freed - hold_end)))
+
+    before = value_at(time, nrst, pulse)
+    if before is not None and before > HIGH_SHARE * value_at(time, rail, pulse):
+        window = (time >= pulse) & (time <= press)
+        below = nrst[window] < HIGH_SHARE * rail[window]
+        figures.append(("mr_glitch_runts", int(np.count_nonzero(below[1:] & ~below[:-1]))))
+
+    before = value_at(time, nrst, press)
+    if before is not None and before > HIGH_SHARE * value_at(time, rail, press):
+        low = crossing(time, nrst, LOW, "down", press, release)
+        if low is not None:
+            figures.append(("mr_response_us", 1e6 * (low - press)))
+            freed = crossing(time, nrst - 0.5 * rail, 0.0, "up", release)
+            if freed is not None:
+                figures.append(("mr_delay_us", 1e6 * (freed - release)))
+
+    # the monitor's draw with NMR high (released, after the pulse) and held low (the press)
+    high = mean_over(time, current, pulse_end + 10e-6, press - 1e-6)
+    low = mean_over(time, current, press + 5e-6, release - 0.5e-6)
+    if high is not None and low is not None:
+        if high <= 0:
+            raise MeasureError("the monitor's current through vmeas is not positive: the probe is turned round")
+        figures += [("mr_idd_high_ua", 1e6 * high), ("mr_idd_ua", 1e6 * (low - high))]
+    return figures
+
+
+BENCHES = {"ramp": ramp, "thresh": thresh, "drop": drop, "idd": idd, "cycle": cycle, "step": step, "dip": dip, "mr": mr}
 
 
 def main(argv=None):

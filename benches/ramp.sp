@@ -23,16 +23,19 @@ ramp: cold ramp, slow fall through the falling threshold, slow rise back
 vsrc src 0 pwl(0 0 {tup} {vdd} {thold} {vdd} {ttop} 3.0 {tlow} 2.55 {tbot} 2.5 {tback} 2.5 {trise} 2.55
 + {tthree} 3.0 {tend} {vdd} {tstop} {vdd})
 xfeed src pin 0 rail_feed
-x1 pin 0 nrst tinyrailwatch
+x1 pin 0 nrst nmr npfw tinyrailwatch
+* NMR open into 3 pF of pin load; NPFW into the same logic load as NRST
+xnmr nmr 0 nmr_open
+xloadw pin 0 npfw nrst_load
 xload pin 0 nrst nrst_load
 
 .tran 0.2u {tstop} 0 0.5u uic
 
 .control
-save v(src) v(pin) v(nrst) v(x1.good) v(x1.vbg) v(x1.va) v(x1.xcore.e2) v(x1.xcore.e3)
+save v(src) v(pin) v(nrst) v(npfw) v(x1.good) v(x1.vbg) v(x1.va) v(x1.xcore.e2) v(x1.xcore.e3)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(src) v(pin) v(nrst) v(x1.good) v(x1.vbg) v(x1.va) v(x1.xcore.e2) v(x1.xcore.e3)
+wrdata wave.txt v(src) v(pin) v(nrst) v(npfw) v(x1.good) v(x1.vbg) v(x1.va) v(x1.xcore.e2) v(x1.xcore.e3)
 .endc
 .end

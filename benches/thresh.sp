@@ -21,7 +21,10 @@ thresh: settled monitor, slow fall and rise through the thresholds only
 vsrc src 0 pwl(0 0 {tup} {vdd} {thold} {vdd} {ttop} 3.0 {tlow} 2.55 {tbot} 2.5 {tback} 2.5
 + {trise} 2.55 {tthree} 3.0 {tstop} 3.0)
 xfeed src pin 0 rail_feed
-x1 pin 0 nrst tinyrailwatch
+x1 pin 0 nrst nmr npfw tinyrailwatch
+* NMR open into 3 pF of pin load; NPFW into the same logic load as NRST
+xnmr nmr 0 nmr_open
+xloadw pin 0 npfw nrst_load
 xload pin 0 nrst nrst_load
 
 * bench ramp's 0.5 us step: at 1 us, 5 of 90 mismatch samples stopped on a step too small and
@@ -29,10 +32,10 @@ xload pin 0 nrst nrst_load
 .tran 0.2u {tstop} 0 0.5u uic
 
 .control
-save v(src) v(pin) v(nrst) v(x1.good)
+save v(src) v(pin) v(nrst) v(npfw) v(x1.good)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(src) v(pin) v(nrst) v(x1.good)
+wrdata wave.txt v(src) v(pin) v(nrst) v(npfw) v(x1.good)
 .endc
 .end

@@ -25,10 +25,10 @@ xbgok_p bgok bgok_in pin pin sg13_hv_pmos w=2u l=0.45u ng=1
 * timer and logic, the timer's current taken apart
 vmeas pin vt 0
 xtimer vt 0 run done rel_timer
-xlogic pin 0 good bgok done run nrst hys rst_logic
+xlogic pin 0 good pin bgok pin done run nrst npfw hys hysw rst_logic
 
 * loads: the divider switch on hys, the NRST fixture, wires
-xdiv pin 0 tap hys rail_div
+xdiv pin 0 tap tapw hys hysw rail_div
 xload pin 0 nrst nrst_load
 cgood good 0 6f
 cbgok bgok 0 6f

@@ -264,6 +264,29 @@ def plot_ramp(run):
                   "datasheet_ramp.png", legend={})
 
 
+def plot_warning(run):
+    wave = run / "spec" / "ramp" / "tt_temp_27_tramp_5e-06" / "wave.txt"
+    time, rail, nrst, npfw = read_columns(wave, ["time", "v(pin)", "v(nrst)", "v(npfw)"])
+    figure, axes = plt.subplots(figsize=SIZE)
+    shown = [index for index, moment in enumerate(time) if moment >= 100e-6]
+    for signal, label in ((rail, "rail (VDD pin)"), (npfw, "NPFW"), (nrst, "nRST")):
+        axes.plot([1e3 * time[index] for index in shown], [signal[index] for index in shown], label=label)
+    return finish(figure, axes, "time (ms)", "V",
+                  "Slow fall and rise at tt, 27 C, bench ramp (extracted core)", "datasheet_warning.png", legend={})
+
+
+def plot_manual_reset(run):
+    wave = run / "spec" / "mr" / "tt_temp_27" / "wave.txt"
+    time, nmr, nrst = read_columns(wave, ["time", "v(nmr)", "v(nrst)"])
+    figure, axes = plt.subplots(figsize=SIZE)
+    shown = [index for index, moment in enumerate(time) if 80e-6 <= moment <= 135e-6]
+    for signal, label in ((nmr, "NMR"), (nrst, "nRST")):
+        axes.plot([1e6 * time[index] for index in shown], [signal[index] for index in shown], label=label)
+    return finish(figure, axes, "time (us)", "V",
+                  "NMR pressed and released at tt, 27 C, bench mr (extracted core)", "datasheet_mr.png",
+                  legend={})
+
+
 def plot_loop(run):
     frequency, gain, phase = read_columns(run / "spec" / "bgloop" / "tt_vdd_3.3" / "loop.txt",
                                           ["frequency", "loop_db", "loop_ph"])
@@ -364,6 +387,12 @@ def document(commit, values, extracted, sweeps):
         "of the rail, a comparator and a release timer. It has no trim and needs no bias, clock or",
         "enable: it runs from the rail it watches.",
         "",
+        "Two modes come with the reset. NMR, an active-low manual reset input, resets at once when",
+        "held low and releases nRST a whole release delay after it rises; open, it is held high",
+        "inside. NPFW, an active-low power-fail warning, goes low while the rail is below a warning",
+        "threshold about 140 mV above the falling threshold, from the same bandgap through a second",
+        "tap and comparator, so firmware can save its state before the reset.",
+        "",
         "## Pins",
         "",
         "| pin | direction | function |",
@@ -371,6 +400,9 @@ def document(commit, values, extracted, sweeps):
         "| VDD | supply | the monitored rail, 3.0 to 3.6 V in operation |",
         "| VSS | supply | ground |",
         "| NRST | output | active-low reset, push-pull from VDD to VSS |",
+        "| NMR | input | active-low manual reset; pulled up inside (strong while the bandgap starts, a "
+        "0.46 uA keeper after), pulses under about 100 ns ignored |",
+        "| NPFW | output | active-low power-fail warning, push-pull from VDD to VSS, no delay |",
         "",
         "## Operating conditions",
         "",
@@ -379,7 +411,8 @@ def document(commit, values, extracted, sweeps):
         "| rail (VDD) | 3.0 to 3.6 V in operation; monitored from 0 V |",
         "| temperature | -40 to 125 C |",
         "| rail source | 10 ohm and 1 nH, 20 pF at the pin (as in every bench) |",
-        "| nRST load | four sg13_hv inverters (Wn 1 um, Wp 2 um, L 0.45 um) and 200 fF |",
+        "| nRST and NPFW loads | each four sg13_hv inverters (Wn 1 um, Wp 2 um, L 0.45 um) and 200 fF |",
+        "| NMR | open into 3 pF, or driven from the rail (a 50 ns pulse, a press) in bench mr |",
         "| rail ramps | 5 us to 100 ms from 0 V |",
         "",
         "## Electrical characteristics",
@@ -425,6 +458,14 @@ def main(arguments):
             (plot_ramp(run), "Cold 5 us ramp at tt, 27 C: rail at the pin, vbg and nRST. vbg "
              "overshoots while the start-up kick drives the core and then settles (row bg_start); nRST "
              "stays low through it, because vbg above the tap reads as a low rail."),
+            (plot_warning(run), "Slow fall to 2.5 V and rise back at 1 V/ms at tt, 27 C: NPFW falls "
+             "at the warning threshold, about 140 mV above the rail at which nRST falls. On the rise, "
+             "nRST is released a release delay after the rail passes the rising threshold, and NPFW "
+             "rises without delay once the rail passes the warning's rising threshold, about 70 mV "
+             "higher."),
+            (plot_manual_reset(run), "NMR pressed for 15 us and released at tt, 27 C: nRST falls within "
+             "the filter's 0.2 us and is released a whole release delay after NMR rises (rows mr_response "
+             "and mr_delay)."),
             (plot_loop(run), "Bandgap loop gain and phase at tt, 3.3 V (bench bgloop)."),
             (plot_mismatch(run), "Falling threshold of each of the 30 mismatch samples at tt, slow and "
              "fast (points), their mean +- 3 sigma (bars) and the specification's limits."),

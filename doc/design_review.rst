@@ -246,7 +246,8 @@ below; the modes' findings (U1, U4) come with the modes.
      - rows vfall_3s, vfall_sigma, vfall_tight_3s
      - vfall_3s met at every corner (2.680 to 2.804 V, the low end at fast); vfall_sigma
        missed, 17.3 mV at tt, open in signoff/pending with three attempts; vfall_tight_3s
-       (stretch) missed (README, Results)
+       (stretch) missed (run of 44ecf6e). With the two modes (run of d8ae560): vfall_3s 2.682
+       to 2.804 V, vfall_sigma 17.0 mV, still open
    * - V3
      - Ten tools of four views stood together in scripts/.
      - low
@@ -269,7 +270,8 @@ below; the modes' findings (U1, U4) come with the modes.
      - met. bg_pm 56.3 deg at its worst (fast, 3.6 V), bg_start 7.51 us (slow, 125 C),
        drop 1.73 us, vbg_span 6.4 mV (slow); idd 14.66 uA at tt, so idd_low holds with
        0.34 uA to spare, and the next comparator's current has to be found elsewhere
-       (README, Results)
+       (run of 44ecf6e). With the second comparator, the 7 MOhm string and half-current
+       second stages: idd 14.65 uA (run of d8ae560)
    * - U3
      - More Q1 units with Q2 kept at 64 shrink ln N and widen the spread.
      - medium
@@ -327,3 +329,49 @@ blocks were not changed and were not rerun after.
    * - every device
      - 30.7
      - 11.2
+
+The modes' findings
+~~~~~~~~~~~~~~~~~~~
+
+Held on the same plan, Stage 5 (two modes, a manual reset input and a power-fail warning),
+before the modes were built; their status is that of the run named in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 24 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - Both taps share vbg, so the warning threshold is about 1.05 vfall and carries the
+       bandgap's whole spread: an absolute 2.86 to 2.96 V window is, in vfall terms, tighter
+       than the stretch row that mismatch already misses. On the 166-unit string a tap near
+       2.9 V moves in 49 mV steps.
+     - high
+     - The warning is gated by its lead over the reset (pfw_lead, 100 to 200 mV in every run
+       and sample) and by its rising threshold (vpfw_rise, at most 2.99 V in every run and
+       sample); its absolute window vpfw is a stretch row. The string is re-cut to 349 units
+       of the same rhigh: with the total free as well as the counts, the units' counts put vfall
+       1 mV and the warning 0.3 mV from their targets, 2.75 and 2.89 V (ip/rail_div.py, for
+       comparators that trip at 1.0435 V), the warning tap 7 units below the reset tap.
+     - rows pfw_lead, pfw_lead_mc, vpfw_rise, vpfw_rise_mc, pfw_hyst, npfw_low, vpfw
+     - met (clean-clone run of d8ae560): pfw_lead 141.3 to 142.1 mV over every corner,
+       temperature and ramp, and 130.1 to 155.1 mV over the 90 samples; vpfw_rise at most
+       2.934 V, and 2.943 V over the samples; pfw_hyst 16.4 to 21.1 mV; vpfw (stretch) 2.876
+       to 2.914 V, met on the corners, though the samples' vpfw spans 2.845 to 2.925 V
+   * - U4
+     - A keeper that meets mr_idd (3.3 MOhm or more) against 3 pF of pin load is a 10 us time
+       constant: on the 5 us cold ramp an open NMR would reach its Schmitt threshold late and
+       push the release past 40 us.
+     - medium
+     - mr_in pulls NMR up through a pMOS (1 um by 2 um, tens of uA) while bgok is low, and keeps
+       it up after with a 0.46 uA long-channel keeper; every whole-monitor bench leaves NMR
+       open into 3 pF, so the locked delay rows see it.
+     - rows delay (locked), mrin_open, mrin_open_hold, mr_idd
+     - met (clean-clone run of d8ae560): delay 16.3 to 31.2 us with NMR open; mr_ok is up
+       before the rail reaches 90% of vdd on the block's cold ramp (mrin_open 0 us) and stays
+       up across bgok's rise; NMR held low adds 0.46 uA at tt (mr_idd)

@@ -18,11 +18,13 @@ xpair_inn first inn tail tail sg13_hv_pmos w=16u l=4u ng=1
 xdiode  mirror mirror VSS VSS sg13_hv_nmos w=2u l=10u ng=1
 xmirror first mirror VSS VSS sg13_hv_nmos w=2u l=10u ng=1
 
-* second stage
-* same 1.25 uA per square as the mirror (nmos_L2.5u table, gm/ID 10), so first idles near
-* the diode voltage; short L keeps first at about 20 fF for a 0.3 us delay
-xgain second first VSS VSS sg13_hv_nmos w=1u l=2.5u ng=1
-xload second pb VDD VDD sg13_hv_pmos w=2u l=5u ng=1
+* second stage, half a pb unit
+* The monitor carries two of these cells (reset and warning); a half-current second stage
+* keeps both inside the 15 uA rail budget. The load is a pb unit at twice its L (0.24 uA, as
+* the bias cell's own 10.1u mirror). The gain device has the mirror's W/L, so first idles
+* near the diode voltage; at 0.5u by 2.5u its gate keeps first at about 15 fF.
+xgain second first VSS VSS sg13_hv_nmos w=0.5u l=2.5u ng=1
+xload second pb VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 
 * output inverter
 xoutn out second VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

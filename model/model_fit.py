@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Fit of the Verilog-A model model/tinyrailwatch.va from block simulations, its parameter files,
-and the comparison of its falling threshold with the transistors'.
+and the comparison of its falling thresholds (nRST's and nPFW's) with the transistors'.
 
 Each fit takes what a block deck of model/model_bench.py wrote (wrdata tables and printed
 figures) and returns model parameters by their names in the .va file. A missing, garbled or
@@ -168,11 +168,52 @@ def ramp_temperature(temperature_sweeps):
 
 # divider
 
+SEGMENTS = ("s_above", "s_lead", "s_middle", "s_foot", "s_footw")
+RATIOS = ("ratio_fall", "ratio_rise", "ratio_pfw", "ratio_pfw_rise")
+
+
+def divider_ratios(shares):
+    """The four ratios of the string whose five segments are shares (s_above .. s_footw), each in the
+    switch state that the rail passes its threshold in, as the model computes them.
+
+      ratio_fall      tap, footw shorted (good high, warn low)      (lead + middle + foot) / (total - footw)
+      ratio_rise      tap, both shorted (good and warn low)         (lead + middle) / (above + lead + middle)
+      ratio_pfw       tapw, none shorted (good and warn high)       (middle + foot + footw) / total
+      ratio_pfw_rise  tapw, footw shorted                           (middle + foot) / (total - footw)
+    """
+    above, lead, middle, foot, footw = (shares[name] for name in SEGMENTS)
+    total = above + lead + middle + foot + footw
+    return {"ratio_fall": (lead + middle + foot) / (total - footw),
+            "ratio_rise": (lead + middle) / (above + lead + middle),
+            "ratio_pfw": (middle + foot + footw) / total,
+            "ratio_pfw_rise": (middle + foot) / (total - footw)}
+
+
 def fit_divider(figures):
-    fall, rise = need(figures, "ratio_fall", "ratio_rise")
+    """The string's five segments, as shares of the whole, from the divider deck's four ratios.
+
+    Four ratios fix the five shares once they add up to 1: footw from the warning's pair, the tap's
+    lead from ratio_fall, the foot from ratio_rise, and the rest from the sum.
+    """
+    fall, rise, pfw, pfw_rise = need(figures, *RATIOS)
     if not 0 < rise < fall < 1:
-        raise FitError(f"the divider's ratios {fall:g} (switch open) and {rise:g} (closed) are not 0 < rise < fall < 1")
-    return {"ratio_fall": fall, "ratio_rise": rise}
+        raise FitError(f"the reset tap's ratios {fall:g} (falling) and {rise:g} (rising) are not 0 < rise < fall < 1")
+    if not 0 < pfw_rise < pfw < fall:
+        raise FitError(f"the warning tap's ratios {pfw:g} (falling) and {pfw_rise:g} (rising) are not "
+                       f"0 < rise < fall < {fall:g}, the reset tap's")
+    footw = (pfw - pfw_rise) / (1 - pfw_rise)
+    kept = 1 - footw                                    # the string with footw shorted
+    middle_foot = pfw_rise * kept                       # tapw to footw
+    lead = fall * kept - middle_foot                    # tap to tapw
+    # ratio_rise = (lead + middle) / (kept - foot), with middle = middle_foot - foot
+    foot = (lead + middle_foot - rise * kept) / (1 - rise)
+    middle = middle_foot - foot
+    above = kept - lead - middle_foot
+    shares = dict(zip(SEGMENTS, (above, lead, middle, foot, footw)))
+    bad = [name for name, value in shares.items() if not 0 < value < 1]
+    if bad:
+        raise FitError(f"the divider's ratios give segments {', '.join(f'{name} = {shares[name]:g}' for name in bad)}")
+    return shares
 
 
 # comparator
@@ -232,7 +273,7 @@ def fit_comparator(ramps, temp, slope_tap, tref, rail, dc_gain):
             "vwidth": rail / (2 * dc_gain)}
 
 
-# sense path: divider, comparator, logic and load on the falling rail
+# sense path: divider, both comparators, logic and loads on the falling rail
 
 def slow_window(time, rail, before):
     """The rail's slope over the 20 us of steady fall before 'before', and its line."""
@@ -243,39 +284,42 @@ def slow_window(time, rail, before):
     return level, slope
 
 
-def edge(waves):
-    """The rail at nRST's fall and its droop: the rail's line through the steady fall less the rail there."""
-    time, rail, nrst = columns(waves, "time", "v(pin)", "v(nrst)")
-    released = measure.crossing(time, nrst - 0.5 * rail, 0.0, "up")
+def edge(waves, out="v(nrst)"):
+    """The rail at an output's fall (nRST or nPFW) and its droop: the rail's line through the steady fall
+    less the rail there."""
+    time, rail, pin = columns(waves, "time", "v(pin)", out)
+    released = measure.crossing(time, pin - 0.5 * rail, 0.0, "up")
     if released is None:
-        raise FitError("nRST was never released before the fall")
-    starts = measure.crossing(time, nrst - 0.9 * rail, 0.0, "down", released + 1e-6)
-    falls = measure.crossing(time, nrst, LOW, "down", starts) if starts is not None else None
+        raise FitError(f"{out} was never released before the fall")
+    starts = measure.crossing(time, pin - 0.9 * rail, 0.0, "down", released + 1e-6)
+    falls = measure.crossing(time, pin, LOW, "down", starts) if starts is not None else None
     if falls is None:
-        raise FitError("nRST never fell below 0.3 V on the falling rail")
+        raise FitError(f"{out} never fell below 0.3 V on the falling rail")
     level, slope = slow_window(time, rail, starts)
     vfall = measure.value_at(time, rail, falls)
     droop = level + slope * (falls - starts) - vfall
     return {"vfall": vfall, "droop": droop, "fall_time": falls - starts, "slope": slope, "falls": falls}
 
 
-def fit_sense(waves, ratio, vbg):
-    """Tap lag, comparator trip on the ramp, pin droop and nRST fall time from the sense path's falling rail."""
-    time, rail, tap, good = columns(waves, "time", "v(pin)", "v(tap)", "v(good)")
-    result = edge(waves)
-    turns = measure.crossing(time, good - 0.9 * rail, 0.0, "down", result["falls"] - 5e-6)
+def fit_sense(waves, ratio, vbg, tap="v(tap)", comparator="v(good)", out="v(nrst)"):
+    """Tap lag, comparator trip on the ramp, pin droop and output fall time from the sense path's falling
+    rail: the reset's (tap, good, nRST) or the warning's (tapw, warn, nPFW), with ratio that tap's in the
+    switch state that the rail passes its falling threshold in."""
+    time, rail, level_tap, turned = columns(waves, "time", "v(pin)", tap, comparator)
+    result = edge(waves, out)
+    turns = measure.crossing(time, turned - 0.9 * rail, 0.0, "down", result["falls"] - 5e-6)
     if turns is None or turns > result["falls"]:
-        raise FitError("the comparator's output did not turn before nRST fell")
+        raise FitError(f"the comparator's output {comparator} did not turn before {out} fell")
     level, slope = slow_window(time, rail, turns)
     if not -1e5 < slope < -1e1:
         raise FitError(f"the rail falls at {slope:g} V/s, not a slow ramp")
-    lag = measure.value_at(time, tap, turns) - ratio * level
+    lag = measure.value_at(time, level_tap, turns) - ratio * level
     tau_tap = lag / (ratio * -slope)
     # a lag of a few ns either way is below what the tables resolve
     if not -0.1e-6 < tau_tap < 1e-4:
-        raise FitError(f"the tap lags the rail by {tau_tap:g} s")
+        raise FitError(f"{tap} lags the rail by {tau_tap:g} s")
     tau_tap = max(tau_tap, 0.0)
-    result.update(tau_tap=tau_tap, lag=lag, trip=measure.value_at(time, tap, turns) - vbg, turns=turns)
+    result.update(tau_tap=tau_tap, lag=lag, trip=measure.value_at(time, level_tap, turns) - vbg, turns=turns)
     return result
 
 
@@ -323,6 +367,51 @@ def fit_timer(waves, supply, capacitance):
         raise FitError(f"the timer's capacitor reads {capacitance:g} F")
     return {"c_timer": capacitance, "r_timer": tau / capacitance, "k_high": measure.value_at(time, cap, trips) / level,
             "k_low": low / supply, "delay": trips - starts, "k_high_forced": high / supply}
+
+
+# manual reset input
+
+def fit_mr(waves, figures, tau_schmitt):
+    """The keeper's and the strong pull-up's currents into a held-low NMR, the Schmitt's thresholds as
+    shares of the rail, and the filter's time constant with the Schmitt's and the buffer's delay.
+
+    waves: NMR forced down and up slowly (v(pin), v(nmr), v(xmr.filt), v(mr_ok)), then stepped down and up;
+    the thresholds are the filter node at mr_ok's crossings of half the rail on the slow part, and tau_mr
+    sets the model's response to the step down (filt to k_mr_low of the rail, then mr_ok's own
+    tau_schmitt to half its swing) to the block's, from NMR through half the rail to mr_ok through half
+    the rail. figures: i_keep and i_both, the currents into NMR held at 0 V with bgok high and low.
+    """
+    time, rail, nmr, filt, ok = columns(waves, "time", "v(pin)", "v(nmr)", "v(xmr.filt)", "v(mr_ok)")
+    keep, both = need(figures, "i_keep", "i_both")
+    if not 0 < keep < both:
+        raise FitError(f"NMR's pull-ups give {keep:g} A (keeper) and {both:g} A (with the strong one): "
+                       "not 0 < keeper < both")
+    top = measure.first_time(time, nmr >= nmr.max() - 1e-3)
+    lowest = measure.first_time(time, nmr <= 1e-3, top)
+    if lowest is None:
+        raise FitError("NMR never came down to 0 V from its top in the manual reset's deck")
+    falls = measure.crossing(time, ok - 0.5 * rail, 0.0, "down", top, lowest)
+    rises = measure.crossing(time, ok - 0.5 * rail, 0.0, "up", lowest)
+    if falls is None or rises is None:
+        raise FitError("mr_ok did not follow NMR's slow fall and rise")
+    low = measure.value_at(time, filt, falls) / measure.value_at(time, rail, falls)
+    high = measure.value_at(time, filt, rises) / measure.value_at(time, rail, rises)
+    if not 0 < low < high < 1:
+        raise FitError(f"the Schmitt's thresholds {low:g} (falling) and {high:g} (rising) of the rail "
+                       "are not 0 < falling < rising < 1")
+    press = measure.crossing(time, nmr - 0.5 * rail, 0.0, "down", rises)
+    answer = measure.crossing(time, ok - 0.5 * rail, 0.0, "down", press) if press is not None else None
+    if answer is None:
+        raise FitError("mr_ok did not follow NMR's step down")
+    release = measure.crossing(time, nmr - 0.5 * rail, 0.0, "up", answer)
+    back = measure.crossing(time, ok - 0.5 * rail, 0.0, "up", release) if release is not None else None
+    if back is None:
+        raise FitError("mr_ok did not follow NMR's step back up")
+    tau_mr = (answer - press - tau_schmitt * math.log(2)) / math.log(1 / low)
+    if not 1e-9 < tau_mr < 1e-4:
+        raise FitError(f"the manual reset's filter reads {tau_mr:g} s")
+    return {"i_keep": keep, "i_strong": both - keep, "k_mr_low": low, "k_mr_high": high, "tau_mr": tau_mr,
+            "press": answer - press, "release": back - release}
 
 
 # calibration against a block figure by runs of the model
@@ -414,28 +503,29 @@ def model_card(name, params):
 
 # comparison
 
-def falling_threshold(waves):
-    """The rail at the pin when nRST falls below 0.3 V after the source leaves its top, as bench ramp reads it."""
-    time, source, rail, nrst = columns(waves, "time", "v(src)", "v(pin)", "v(nrst)")
+def falling_threshold(waves, out="v(nrst)"):
+    """The rail at the pin when an output (nRST, or nPFW for the warning) falls below 0.3 V after the source
+    leaves its top, as bench ramp reads it."""
+    time, source, rail, pin = columns(waves, "time", "v(src)", "v(pin)", out)
     top = float(source.max())
     reached = measure.first_time(time, source >= top - 1e-3)
     leaves = measure.first_time(time, source < top - 1e-3, reached) if reached is not None else None
     if leaves is None:
         raise FitError("the rail source never falls after the cold ramp")
-    released = measure.value_at(time, nrst, leaves)
+    released = measure.value_at(time, pin, leaves)
     if released is None or released <= LOW:
-        raise FitError("nRST was not released when the rail began to fall")
-    falls = measure.crossing(time, nrst, LOW, "down", leaves)
+        raise FitError(f"{out} was not released when the rail began to fall")
+    falls = measure.crossing(time, pin, LOW, "down", leaves)
     if falls is None:
-        raise FitError("nRST never fell on the falling rail")
+        raise FitError(f"{out} never fell on the falling rail")
     return float(measure.value_at(time, rail, falls))
 
 
-def compare(model_v, transistors_v):
+def compare(model_v, transistors_v, what="falling threshold"):
     """|model - transistors| in mV. A sign slip or a factor of 2 shows as volts of error, never as agreement."""
     for name, value in (("model", model_v), ("transistors", transistors_v)):
         if value is None or not math.isfinite(value):
-            raise FitError(f"the {name}' falling threshold is {value!r}")
+            raise FitError(f"the {name}' {what} is {value!r}")
     return abs(model_v - transistors_v) * 1e3
 
 

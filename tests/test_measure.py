@@ -38,15 +38,16 @@ def write(path, waves):
     return path
 
 
-def ramp_waves(vfall=2.75, vrise=2.83, delay=20e-6, settle=3e-6, vce=0.71):
+def ramp_waves(vfall=2.75, vrise=2.83, delay=20e-6, settle=3e-6, vce=0.71, vpfw=2.89, vpfw_rise=2.91):
     step = 0.1e-6
     time = np.arange(0, 1.5e-3, step)
     source = pwl(time, [(0, 0), (5e-6, 3.3), (105e-6, 3.3), (108e-6, 3.0), (558e-6, 2.55), (558.25e-6, 2.5),
                         (658.25e-6, 2.5), (658.5e-6, 2.55), (1108.5e-6, 3.0), (1111.5e-6, 3.3), (1.5e-3, 3.3)])
     good, nrst = monitor(time, source, vfall, vrise, delay, step)
+    npfw = monitor(time, source, vpfw, vpfw_rise, 0.0, step)[1]
     passes = np.interp(2.6, source[:60], time[:60])
     vbg = np.where(time < passes + settle, 0.9, 1.09)
-    return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst, "v(x1.good)": good,
+    return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst, "v(npfw)": npfw, "v(x1.good)": good,
             "v(x1.vbg)": vbg, "v(x1.va)": np.full_like(time, 0.65), "v(x1.xcore.e2)": np.full_like(time, vce),
             "v(x1.xcore.e3)": np.full_like(time, 0.6)}
 
@@ -69,19 +70,22 @@ def test_ramp_known_thresholds(tmp_path):
     assert found["vce_max_v"] == [pytest.approx(0.71, abs=1e-6)]
 
 
-def thresh_waves(vfall=2.75, vrise=2.83, delay=20e-6):
+def thresh_waves(vfall=2.75, vrise=2.83, delay=20e-6, vpfw=2.89, vpfw_rise=2.91):
     step = 0.1e-6
     time = np.arange(0, 1.0e-3, step)
     source = pwl(time, [(0, 0), (5e-6, 3.3), (55e-6, 3.3), (56.5e-6, 3.0), (506.5e-6, 2.55), (506.75e-6, 2.5),
                         (516.75e-6, 2.5), (517e-6, 2.55), (967e-6, 3.0), (1.0e-3, 3.0)])
     good, nrst = monitor(time, source, vfall, vrise, delay, step)
-    return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst, "v(x1.good)": good}
+    npfw = monitor(time, source, vpfw, vpfw_rise, 0.0, step)[1]
+    return {"time": time, "v(src)": source, "v(pin)": source, "v(nrst)": nrst, "v(npfw)": npfw, "v(x1.good)": good}
 
 
 def test_thresh_known_thresholds_in_both_orders(tmp_path):
     found = figures(measure.thresh(measure.read_waves(write(tmp_path / "wave.txt", thresh_waves()))))
     assert found == {"vfall_v": [pytest.approx(2.75, abs=2e-3)], "vrise_v": [pytest.approx(2.83, abs=2e-3)],
-                     "hyst_mv": [pytest.approx(80, abs=3)]}
+                     "hyst_mv": [pytest.approx(80, abs=3)], "vpfw_v": [pytest.approx(2.89, abs=2e-3)],
+                     "vpfw_rise_v": [pytest.approx(2.91, abs=2e-3)], "pfw_hyst_mv": [pytest.approx(20, abs=3)],
+                     "pfw_lead_mv": [pytest.approx(140, abs=3)]}
     wider = figures(measure.thresh(thresh_waves(vfall=2.70, vrise=2.90)))
     assert wider["vfall_v"] == [pytest.approx(2.70, abs=2e-3)]
     assert wider["hyst_mv"] == [pytest.approx(200, abs=3)]
@@ -264,3 +268,78 @@ def test_dip_reset_never_released_counts_as_stuck():
     assert found["dip_stuck"] == [1]
     assert "dip_delay_us" not in found
     assert found["dip_runts"] == [0]
+
+
+def test_ramp_known_warning():
+    found = figures(measure.ramp(ramp_waves(vpfw=2.90, vpfw_rise=2.93)))
+    assert found["vpfw_v"] == [pytest.approx(2.90, abs=2e-3)]
+    assert found["vpfw_rise_v"] == [pytest.approx(2.93, abs=2e-3)]
+    assert found["pfw_hyst_mv"] == [pytest.approx(30, abs=3)]
+    assert found["pfw_lead_mv"] == [pytest.approx(150, abs=3)]
+    assert found["npfw_low_max_v"] == [pytest.approx(0.0, abs=1e-9)]
+
+
+def test_thresh_known_warning():
+    found = figures(measure.thresh(thresh_waves(vpfw=2.88, vpfw_rise=2.90)))
+    assert found["vpfw_v"] == [pytest.approx(2.88, abs=2e-3)]
+    assert found["pfw_lead_mv"] == [pytest.approx(130, abs=3)]
+
+
+def test_early_warning_release_raises_the_low_figure():
+    waves = ramp_waves()
+    cold = (waves["time"] < 105e-6) & (waves["v(pin)"] >= 2.0)
+    waves["v(npfw)"] = np.where(cold, waves["v(pin)"], waves["v(npfw)"])
+    found = figures(measure.ramp(waves))
+    assert found["npfw_low_max_v"][0] > 1.9
+
+
+def test_thresh_needs_the_warning_output():
+    waves = thresh_waves()
+    del waves["v(npfw)"]
+    with pytest.raises(measure.MeasureError):
+        measure.thresh(waves)
+
+
+def mr_waves(hold_release=60e-6, response=0.2e-6, delay=20e-6, glitch_dip=None, current=14.6e-6, extra=0.46e-6):
+    """An ideal monitor under bench mr's NMR sequence, with the given nRST timing."""
+    time = np.arange(0, 195e-6, 0.01e-6)
+    rail = pwl(time, [(0, 0), (5e-6, 3.3), (195e-6, 3.3)])
+    low = ((time < 40e-6) | ((time >= 90e-6) & (time < 90.05e-6)) | ((time >= 125e-6) & (time < 140e-6)))
+    nmr = np.where(low, 0.0, rail)
+    high = (time >= hold_release) & (time < 125e-6 + response) | (time >= 140e-6 + delay)
+    nrst = np.where(high, rail, 0.0)
+    if glitch_dip is not None:
+        nrst = np.where((time >= 90.1e-6) & (time < 90.2e-6), glitch_dip, nrst)
+    draw = np.where((time >= 125e-6) & (time < 140e-6), current + extra, current)
+    return {"time": time, "v(pin)": rail, "v(nrst)": nrst, "v(nmr)": nmr, "i(vmeas)": draw}
+
+
+def test_mr_known_figures():
+    found = figures(measure.mr(mr_waves()))
+    assert found["mr_hold_us"] == [pytest.approx(20, abs=0.1)]
+    assert found["mr_hold_nrst_max_v"] == [pytest.approx(0.0, abs=1e-9)]
+    assert found["mr_glitch_runts"] == [0]
+    assert found["mr_response_us"] == [pytest.approx(0.2, abs=0.02)]
+    assert found["mr_delay_us"] == [pytest.approx(20, abs=0.1)]
+    assert found["mr_idd_ua"] == [pytest.approx(0.46, abs=0.01)]
+
+
+def test_mr_counts_an_edge_after_the_short_pulse():
+    assert figures(measure.mr(mr_waves(glitch_dip=2.5)))["mr_glitch_runts"] == [1]
+    assert figures(measure.mr(mr_waves(glitch_dip=0.0)))["mr_glitch_runts"] == [1]
+
+
+def test_mr_hold_not_printed_when_nrst_rose_during_the_hold():
+    found = figures(measure.mr(mr_waves(hold_release=30e-6)))
+    assert "mr_hold_us" not in found
+    assert found["mr_hold_nrst_max_v"][0] > 3.0
+
+
+def test_mr_no_response_when_nrst_stays_released():
+    found = figures(measure.mr(mr_waves(response=20e-6)))
+    assert "mr_response_us" not in found and "mr_delay_us" not in found
+
+
+def test_mr_turned_probe_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.mr(mr_waves(current=-14.6e-6, extra=-0.46e-6))

@@ -163,6 +163,49 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
 - **Delay off target twice.** 22 to 23.5 us at first, 18 us after the Schmitt changes.
   The rppd's bends were retuned (b = 72).
 
+## Manual-reset input (bench mrin)
+
+- **Crossing current after a release, 14 uA for 40 us.** With all six Schmitt devices at
+  L 1 um the block drew 14 uA on average (103 uA peak) over the 40 us after NMR was let go:
+  an open NMR climbs slowly on its keeper, so the filter node sat between the thresholds and
+  the bottom and feedback pairs conducted in turn. The stack-end and feedback devices are now
+  long (n2 and nf at 20 um, p2 at 8 um, pf at 10 um): 0.5 to 0.8 uA with the keeper's own.
+- **Slow response with every long device at 20 um.** With p2 and pf at 20 um the response
+  grew to 0.31 us at slow and 0.36 us at ss 125 C, since p2 is in the pull-up of the
+  Schmitt's output as NMR falls. p2 at 8 um and pf at 10 um give 0.28 us at the worst.
+- **A negative current with NMR open.** Measured 10 to 20 us after bgok rose, the block drew
+  -0.25 nA, and a row with only a maximum passed it for the wrong reason: bgok's edge couples
+  NMR about 2.6 mV above the rail through the strong pull-up's gate, and it drains back
+  through the keeper with a 9 us time constant. The settled current is now taken with NMR
+  driven high, and the open one has a row with both limits.
+- **An open-drain driver stretched the 50 ns pulse to 20 us.** Only the keeper lifts the
+  3 pF pin after an open-drain pulse. The block bench drives NMR from a push-pull stage whose
+  two gates are driven apart, so NMR can also be left open.
+
+## Two modes in the whole monitor (benches ramp, thresh, mr, drop)
+
+- **A second comparator put the rail current over 15 uA.** The plan's second comparator
+  (1.02 uA) on the 166-unit string gave 15.68 uA at tt by the block currents (bias 1.48,
+  core 7.64, amplifier 3.04, start-up 0.52, divider 0.96, comparator 1.02 uA; bench idd with
+  a 0 V source in each block's feed, scratch copy). The re-cut string has 349 units of the
+  same rhigh (7 MOhm, 0.47 uA), and each comparator's second stage runs at half a pb unit
+  (0.74 uA a comparator): bench idd gives 14.65 uA at tt.
+- **The 7 MOhm string slows the drop response.** Its lag took the drop row from 1.73 us to
+  3.0 us at slow, 3.6 V (bench drop at slow and fast before the sign-off run), inside its
+  5 us limit. The string stays at 7 MOhm for the current above.
+- **CI took 40 min 41 s with the two modes** (clean-clone run of 79075d4, against 20 min 29 s
+  for 44ecf6e): every whole-monitor run took 1.5 to 2 times as long (bench thresh 63 to
+  105 s a run, ramp 67 to 111 s, eight at once), from about 18% more time points and 35% more
+  time a point with the second comparator, mr_in and the 349-unit string. KLU cut one ramp
+  run from 97 to 80 s with two runs at once, but with eight at once thresh and cycle took as
+  long as before (77 to 144 s), so the decks keep Sparse 1.3. Bench mr was cut from 195 to
+  145 us, and mr_response runs at the three corners only, so that its planted fault reruns
+  three runs, not nine. CI stays over its 30-minute aim (README, CI time).
+- **A diagnostic run read half-edited benches.** Two scratch runs of bench thresh, started
+  from the working tree, read the decks and blocks as they were being edited, and 25 of
+  their 60 samples failed in the post script. Runs that must see one state now run from a
+  separate worktree of the commit.
+
 ## Layout (make layout: bg_core, bg_amp)
 
 - **244 Metal1 spacing errors on the npn array's base wiring.** The kit's npn13G2 cell has
@@ -190,6 +233,19 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   ports only, the op found the zero-current state. The bench now takes bgloop's list of
   internal nodesets and solves with KLU; it relies on those internal net names (xamp.o1 and
   the others), and fails with a message if one is gone.
+
+- **Model runs stopped on a step too small once NPFW and NMR joined the model** (16 of 194
+  sense-path runs of the model bench's calibration at tt, while the modes were added). One
+  Newton solve over a 0.5 us step across a comparator's turn left a NaN, and ngspice starts
+  each smaller step from that iterate, so every smaller step failed too. The states now enter
+  the other equations held to [0, 1] (4 of 194 still failed), and the model decks cap the
+  step at 0.2 us (none failed).
+- **A wider logic tanh slowed the model's output edges.** w_logic at 0.02 as a remedy for the
+  above gave nRST and NPFW edges of tens of ns, more than r_out can shape; the calibration
+  drove r_out to its 50 ohm floor with 63 mV of pin droop. w_logic is back at 1e-3.
+- **The model bench's time points could repeat a time** where two ranges met and printed
+  alike (found by reading, while the warning's points were added). The points are now on a
+  1 ps grid with repeats removed.
 
 ## Benches in general
 
