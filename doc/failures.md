@@ -201,6 +201,22 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   long as before (77 to 144 s), so the decks keep Sparse 1.3. Bench mr was cut from 195 to
   145 us, and mr_response runs at the three corners only, so that its planted fault reruns
   three runs, not nine. CI stays over its 30-minute aim (README, CI time).
+- **Bench thresh from the operating point lost samples.** Its cold ramp and 50 us hold take
+  about 40% of a run (2,700 of 7,500 time points before 10 us, the bandgap and timer
+  starting). Started instead from the operating point at the corner's rail, sample 1 at tt
+  took 55.5 s against 90.6 s, with vfall equal to 0.01 mV; but of the first 27 samples at tt
+  (a scratch run of the 90 at tt, slow and fast, stopped there), 18 ran, 5 (samples 2, 8, 9,
+  13 and 26) found no operating point and stopped, and 4 (samples 5, 14, 15 and 18) were
+  still in it after 5 to 8 minutes. On samples 5 and 14, gmin stepping, source stepping and
+  the pseudo-transient all failed (no operating point, NaN node voltages); nodesets on the
+  bandgap, logic and pin nodes did not help alone, and KLU found the operating point of
+  sample 5 with them and of sample 14 only without them. Looser tolerances failed sooner: reltol 1e-3 found no operating point, and
+  the default abstol and chgtol stopped on a step too small at the first comparator edge.
+  Bench thresh keeps its cold start. By perf on sample 1's run from the operating point,
+  ngspice's own code (the 225 VBIC HBT units of the extracted core among it) took 59% of the
+  time, PSP103 20%, libm 10% and the 349 rhigh units (r3_cmc) 7%; the string as ideal
+  resistors took 25% off the cold-start run (68.4 s against 90.6 s). Each edge of nRST or
+  NPFW into its load, through the 1 nH feed, costs about 500 time points of 2 to 10 ps.
 - **A diagnostic run read half-edited benches.** Two scratch runs of bench thresh, started
   from the working tree, read the decks and blocks as they were being edited, and 25 of
   their 60 samples failed in the post script. Runs that must see one state now run from a
