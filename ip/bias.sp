@@ -55,9 +55,12 @@ xmn3 nb nb VSS VSS sg13_hv_nmos w=1u l=5u
 xmn4 pa nb VSS VSS sg13_hv_nmos w=1u l=5u
 xmp4 pa pa VDD VDD sg13_hv_pmos w=2u l=5u
 
-* wire loads
-cw_ng ng VSS 4f
-cw_nr nr VSS 4f
-cw_bs bs VSS 4f
+* layout dummies, shorted: delta-VGS row ends, mirror row ends, R_B row ends
+xdummy_n1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u
+xdummy_n2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u
+xdummy_p1 VDD VDD VDD VDD sg13_hv_pmos w=2u l=10.1u
+xdummy_p2 VDD VDD VDD VDD sg13_hv_pmos w=2u l=10.1u
+xdummy_r1 VSS VSS VSS rppd w=1u l=52u
+xdummy_r2 VSS VSS VSS rppd w=1u l=52u
 
 .ends bias
