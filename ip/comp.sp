@@ -10,11 +10,14 @@ xtail tail pb VDD VDD sg13_hv_pmos w=2u l=5u ng=1
 
 * input pair, own well tied to tail
 * 0.25 uA each, 1.6e-8 A/um, gm/ID 18 at L 4u (pmos_L4u table); 64 um2 gives 0.8 mV sigma
+* Drawn as two 8u/4u units each, common centroid D A B B A D in one row (layout/comp.py);
+* the LVS merges parallel units, so each side stays one device here.
 xpair_inp mirror inp tail tail sg13_hv_pmos w=16u l=4u ng=1
 xpair_inn first inn tail tail sg13_hv_pmos w=16u l=4u ng=1
 
 * mirror load
 * 1.25e-7 A/um, gm/ID 10 at L 10u (nmos_L10u table): 1.2 mV sigma at the input
+* Drawn as two 1u/10u units each, interdigitated D A B B A D under one gate poly.
 xdiode  mirror mirror VSS VSS sg13_hv_nmos w=2u l=10u ng=1
 xmirror first mirror VSS VSS sg13_hv_nmos w=2u l=10u ng=1
 
@@ -29,5 +32,11 @@ xload second pb VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 * output inverter
 xoutn out second VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xoutp out second VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+
+* layout dummies, shorted: the pair row's ends on tail (in the pair's well), the mirror's on VSS
+xdummy_pair1 tail tail tail tail sg13_hv_pmos w=8u l=4u ng=1
+xdummy_pair2 tail tail tail tail sg13_hv_pmos w=8u l=4u ng=1
+xdummy_mirror1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+xdummy_mirror2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 
 .ends comp
