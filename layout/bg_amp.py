@@ -31,7 +31,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import box, cut_array, via_stack  # noqa: E402
+from kit import (  # noqa: E402
+    box, gate_head, sides, strip, strip_to_track, track, via1, via_stack)
 
 top = gdstk.Cell("bg_amp")
 library = gdstk.Library("bg_amp", unit=1e-6, precision=1e-9)
@@ -76,51 +77,6 @@ library.add(dummy_strip)
 
 
 # ---------------------------------------------------------------- unit helpers
-def strip(x, length, side):
-    """Metal1 source/drain strip (x0, x1) of a unit at x: 'left' or 'right'."""
-    extent = length + 0.68
-    return (x + 0.07, x + 0.23) if side == "left" else (x + extent - 0.23, x + extent - 0.07)
-
-
-def strip_centre(x, length, side):
-    return sum(strip(x, length, side)) / 2
-
-
-def gate_head(x, y, length, width, side="top", pad=None):
-    """Poly head, contacts and a Metal1 pad above (top) or below (bottom) a unit's gate.
-
-    Returns the pad's (y0, y1); pad (x0, x1) narrows the contacts and the Metal1."""
-    g0, g1 = x + 0.34, x + 0.34 + length
-    if side == "top":
-        poly, cont, metal = (y + width, y + width + 0.9), (y + width + 0.45, y + width + 0.8), \
-            (y + width + 0.4, y + width + 0.85)
-    else:
-        poly, cont, metal = (y - 0.9, y), (y - 0.8, y - 0.45), (y - 0.85, y - 0.4)
-    box(top, "GatPoly", g0, poly[0], g1, poly[1])
-    p0, p1 = pad or (g0, g1)
-    cut_array(top, "Cont", p0 + 0.1, cont[0], p1 - 0.1, cont[1])
-    box(top, "Metal1", p0, metal[0], p1, metal[1])
-    return metal
-
-
-def via1(x, y):
-    """One Via1 cut centred on (x, y); the metals are drawn apart."""
-    cut_array(top, "Via1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def strip_to_track(x, length, side, y):
-    """A Metal1 pad on a strip and a Via1 up to the Metal2 track at y."""
-    xc = strip_centre(x, length, side)
-    box(top, "Metal1", xc - 0.2, y - 0.25, xc + 0.2, y + 0.25)
-    via1(xc, y)
-    return xc
-
-
-def track(x0, x1, y, width=0.5):
-    """A horizontal Metal2 track."""
-    box(top, "Metal2", x0, y - width / 2, x1, y + width / 2)
-
-
 def trunk_via(x, y):
     """Metal2 track onto a Metal3 trunk."""
     via_stack(top, x, y, "Metal2", "Metal3")
@@ -134,17 +90,9 @@ def tie_dummy(x, y, length, width, rail):
         box(top, "Metal1", a, y + width, b, rail[1])
 
 
-def sides(index, count):
-    """(source, drain) sides of a unit: mirrored in the right half of a row."""
-    return ("right", "left") if index >= count // 2 else ("left", "right")
-
-
 # ---------------------------------------------------------------- rails, ties, trunks
 VSS_RAIL = (0.5, 0.0, 138.1, 1.0)                    # to xcl's plate edge
-kit.substrate_tie(top, *VSS_RAIL)
-box(top, "Metal2", *VSS_RAIL)
-cut_array(top, "Via1", VSS_RAIL[0] + 0.06, VSS_RAIL[1] + 0.06, VSS_RAIL[2] - 0.06,
-          VSS_RAIL[3] - 0.06)
+kit.vss_rail(top, *VSS_RAIL)
 # strips' extent along x (RES_X to RES_X + 72, heads 0.61 beyond); a tie above them
 RES_X, RES_LENGTH = 1.2, 72.0
 RES_TIE = (RES_X - 0.6, 10.0, RES_X + RES_LENGTH + 0.61, 11.0)
@@ -161,7 +109,7 @@ trunk_span = {net: [] for net in TRUNK}
 
 def to_trunk(net, y, x_end):
     """Metal2 track from a left trunk to x_end at y, with the via onto the trunk."""
-    track(TRUNK[net] - 0.25, x_end, y)
+    track(top, TRUNK[net] - 0.25, x_end, y)
     trunk_via(TRUNK[net], y)
     trunk_span[net].append(y)
 
@@ -184,7 +132,7 @@ for row, net in enumerate(RES_ROWS):
         box(top, "Metal1", HEAD[0], y_vss, HEAD[1], y0 + 0.5)
         continue
     y_head = y0 + 0.5
-    via1(RISER_X, y_head)
+    via1(top, RISER_X, y_head)
     if net == "sa":
         via_stack(top, RISER_X, y_head, "Metal2", "Metal3")
         box(top, "Metal3", RISER_X - 0.25, y_head, RISER_X + 0.25, RES_TRACK[net])
@@ -210,7 +158,7 @@ for index, kind in enumerate(N1_ORDER):
     x = N1_X + N1_PITCH * index
     kit.place(top, mirror_unit, x, N1_Y)
     source, drain = sides(index, len(N1_ORDER))
-    gate_head(x, N1_Y, N1_L, N1_W)
+    gate_head(top, x, N1_Y, N1_L, N1_W)
     s0, s1 = strip(x, N1_L, source)
     d0, d1 = strip(x, N1_L, drain)
     if kind == "D":
@@ -220,17 +168,17 @@ for index, kind in enumerate(N1_ORDER):
         continue
     y_source = MIRROR_SOURCE[kind]                          # sa under A, sb under B
     box(top, "Metal1", s0, y_source, s1, N1_Y)
-    source_end[kind] = max(source_end[kind], strip_to_track(x, N1_L, source, y_source) + 0.25)
+    source_end[kind] = max(source_end[kind], strip_to_track(top, x, N1_L, source, y_source) + 0.25)
     if kind == "A":
         box(top, "Metal1", d0, N1_Y + N1_W, d1, rail[1])      # diode: drain on d1
     else:
-        o1_end = max(o1_end, strip_to_track(x, N1_L, drain, N1_O1) + 0.25)
+        o1_end = max(o1_end, strip_to_track(top, x, N1_L, drain, N1_O1) + 0.25)
 for kind, net in (("A", "sa"), ("B", "sb")):
-    track(RISER_X - 0.25, source_end[kind], RES_TRACK[net])
+    track(top, RISER_X - 0.25, source_end[kind], RES_TRACK[net])
 to_trunk("o1", N1_O1, o1_end)
 D1_Y = sum(rail) / 2
 to_trunk("d1", D1_Y, first + 0.6)
-via1(first + 0.35, D1_Y)
+via1(top, first + 0.35, D1_Y)
 box(top, "ThickGateOx", N1_X - 0.27, N1_Y - 0.52,
     N1_X + N1_PITCH * (len(N1_ORDER) - 1) + N1_L + 0.95, N1_Y + N1_W + 0.52)
 
@@ -249,7 +197,7 @@ for index, kind in enumerate(CS_ORDER):
     x = CS_X + CS_PITCH * index
     kit.place(top, stage_unit, x, N2_Y)
     source, drain = sides(index, len(CS_ORDER))
-    gate_head(x, N2_Y, CS_L, CS_W)
+    gate_head(top, x, N2_Y, CS_L, CS_W)
     s0, s1 = strip(x, CS_L, source)
     box(top, "Metal1", s0, MID_TIE[3], s1, N2_Y)
     d0, d1 = strip(x, CS_L, drain)
@@ -257,10 +205,10 @@ for index, kind in enumerate(CS_ORDER):
         box(top, "Metal1", d0, MID_TIE[3], d1, N2_Y)
         tie_dummy(x, N2_Y, CS_L, CS_W, cs_rail)
         continue
-    xd = strip_to_track(x, CS_L, drain, OUT_CS)
+    xd = strip_to_track(top, x, CS_L, drain, OUT_CS)
     out_start = xd - 0.25 if out_start is None else out_start
-    via1(x + 0.34 + CS_L / 2, O1_LINE)
-track(out_start, OUT_TRUNK + 0.25, OUT_CS)
+    via1(top, x + 0.34 + CS_L / 2, O1_LINE)
+track(top, out_start, OUT_TRUNK + 0.25, OUT_CS)
 trunk_via(OUT_TRUNK, OUT_CS)
 box(top, "ThickGateOx", CS_X - 0.27, N2_Y - 0.52,
     CS_X + CS_PITCH * (len(CS_ORDER) - 1) + CS_L + 0.95, N2_Y + CS_W + 0.52)
@@ -270,11 +218,11 @@ HOLD_X, PULL_X = 42.0, 45.0
 HS_Y = N2_Y + 3.0
 kit.place(top, hold_unit, HOLD_X, N2_Y)
 kit.place(top, pull_unit, PULL_X, N2_Y)
-hold_pad = gate_head(HOLD_X, N2_Y, 0.45, 1.0, side="bottom")
-pull_pad = gate_head(PULL_X, N2_Y, 5.0, 2.0, side="bottom", pad=(PULL_X + 1.0, PULL_X + 4.5))
+hold_pad = gate_head(top, HOLD_X, N2_Y, 0.45, 1.0, side="bottom")
+pull_pad = gate_head(top, PULL_X, N2_Y, 5.0, 2.0, side="bottom", pad=(PULL_X + 1.0, PULL_X + 4.5))
 h0, h1 = strip(HOLD_X, 0.45, "left")                       # drain, o1
 box(top, "Metal1", h0, N2_Y + 1.0, h1, O1_LINE)
-strip_to_track(HOLD_X, 0.45, "left", O1_LINE)
+strip_to_track(top, HOLD_X, 0.45, "left", O1_LINE)
 h0, h1 = strip(HOLD_X, 0.45, "right")                      # source, hs
 box(top, "Metal1", h0, N2_Y + 1.0, h1, HS_Y + 0.225)
 p0, p1 = strip(PULL_X, 5.0, "left")                        # drain, hs
@@ -290,7 +238,7 @@ RZ_Y = O1_LINE + 0.28
 kit.place(top, resistor_unit, RZ_X, RZ_Y)
 foot_x = RZ_X + 0.5
 via_stack(top, foot_x, O1_LINE, "Metal1", "Metal2", width=0.6, height=0.5)
-track(TRUNK["o1"] - 0.25, foot_x + 0.3, O1_LINE, width=0.45)
+track(top, TRUNK["o1"] - 0.25, foot_x + 0.3, O1_LINE, width=0.45)
 trunk_via(TRUNK["o1"], O1_LINE)
 trunk_span["o1"].append(O1_LINE)
 Z_Y = RZ_Y + 52.28
@@ -324,7 +272,7 @@ for index, kind in enumerate(PL_ORDER):
     x = PL_X + P_PITCH * index
     kit.place(top, load_unit, x, PL_Y)
     source, drain = sides(index, len(PL_ORDER))
-    gate_head(x, PL_Y, P_L, 2.0)
+    gate_head(top, x, PL_Y, P_L, 2.0)
     s0, s1 = strip(x, P_L, source)
     box(top, "Metal1", s0, TIE_BOTTOM[3], s1, PL_Y)
     d0, d1 = strip(x, P_L, drain)
@@ -332,11 +280,11 @@ for index, kind in enumerate(PL_ORDER):
         box(top, "Metal1", d0, TIE_BOTTOM[3], d1, PL_Y)
         tie_dummy(x, PL_Y, P_L, 2.0, pl_rail)
     elif kind == "L":
-        xd = strip_to_track(x, P_L, drain, OUT_PL)
+        xd = strip_to_track(top, x, P_L, drain, OUT_PL)
         out_start = xd - 0.25 if out_start is None else out_start
     else:
-        tail_end = strip_to_track(x, P_L, drain, TAIL_PL) + 0.25
-track(out_start, OUT_TRUNK + 0.25, OUT_PL)
+        tail_end = strip_to_track(top, x, P_L, drain, TAIL_PL) + 0.25
+track(top, out_start, OUT_TRUNK + 0.25, OUT_PL)
 trunk_via(OUT_TRUNK, OUT_PL)
 to_trunk("tail", TAIL_PL, tail_end)
 
@@ -353,7 +301,7 @@ for y, order in PAIR_ROWS:
     for index, kind in enumerate(order):
         x = PL_X + P_PITCH * index
         kit.place(top, pair_unit, x, y)
-        gate_head(x, y, P_L, PAIR_W)
+        gate_head(top, x, y, P_L, PAIR_W)
         if kind == "D":
             x0 = WELL_LEFT if index == 0 else x + 0.07
             x1 = WELL_RIGHT if index == len(order) - 1 else x + P_L + 0.61
@@ -362,14 +310,14 @@ for y, order in PAIR_ROWS:
                 box(top, "Metal1", a, y + PAIR_W, b, head[1])
             continue
         source, drain = sides(index, len(order))
-        xs = strip_to_track(x, P_L, source, tracks["tail"])
-        xd = strip_to_track(x, P_L, drain, tracks[PAIR_DRAIN[kind]])
+        xs = strip_to_track(top, x, P_L, source, tracks["tail"])
+        xd = strip_to_track(top, x, P_L, drain, tracks[PAIR_DRAIN[kind]])
         reach["tail"] = max(reach["tail"], xs + 0.25)
         reach[PAIR_DRAIN[kind]] = max(reach[PAIR_DRAIN[kind]], xd + 0.25)
         gate_net = PAIR_GATE[kind]
         xg = x + 0.34 + P_L / 2
         box(top, "Metal1", xg - 0.25, head[1] - 0.1, xg + 0.25, tracks[gate_net] + 0.25)
-        via1(xg, tracks[gate_net])
+        via1(top, xg, tracks[gate_net])
         reach[gate_net] = max(reach[gate_net], xg + 0.25)
     for net, y_track in tracks.items():
         to_trunk(net, y_track, reach[net])
@@ -420,10 +368,4 @@ for net, y_track in RES_TRACK.items():
 kit.pin_label(top, "Metal1", "hs", HOLD_X + 1.2, HS_Y - 0.225, PULL_X - 0.2, HS_Y + 0.225)
 kit.pin_label(top, "Metal1", "z", RZ_X + 1.2, Z_Y - 0.2, Z_TAB_X - 0.6, Z_Y + 0.2)
 
-library.add(top)
-kit.BUILD.mkdir(parents=True, exist_ok=True)
-output = kit.BUILD / "bg_amp.gds"
-library.write_gds(str(output))
-x_min, y_min = top.bounding_box()[0]
-x_max, y_max = top.bounding_box()[1]
-print(f"{output}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
+kit.write_block(top, library)

@@ -34,9 +34,7 @@ npn_cell = kit.add_to_library(library, kit.npn13g2()[0])
 # ---------------------------------------------------------------- VSS rail
 T_X, T_Y = 186.0, 110.0            # xmt, right of the rppd row; its tie drops to the rail
 RAIL = (2.0, 1.0, T_X + 2.0, 2.0)
-kit.substrate_tie(top, *RAIL)
-box(top, "Metal2", *RAIL)
-cut_array(top, "Via1", RAIL[0] + 0.06, RAIL[1] + 0.06, RAIL[2] - 0.06, RAIL[3] - 0.06)
+kit.vss_rail(top, *RAIL)
 
 # ---------------------------------------------------------------- npn13G2 array
 ARRAY_X, ARRAY_Y = 8.0, 4.0
@@ -325,10 +323,4 @@ for net in ("va", "vb", "vbg"):
 for net in ("e2", "e3"):
     kit.pin_label(top, "Metal3", net, 20.0, CHANNEL_Y[net] - 0.25, 22.0, CHANNEL_Y[net] + 0.25)
 
-library.add(top)
-kit.BUILD.mkdir(parents=True, exist_ok=True)
-output = kit.BUILD / "bg_core.gds"
-library.write_gds(str(output))
-x_min, y_min = top.bounding_box()[0]
-x_max, y_max = top.bounding_box()[1]
-print(f"{output}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
+kit.write_block(top, library)

@@ -29,7 +29,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import box, cut_array, via_stack, wire  # noqa: E402
+from kit import (  # noqa: E402
+    box, gate_head, sides, strip, strip_centre, strip_to_track, track, via1, via_stack, wire)
 
 top = gdstk.Cell("bias")
 library = gdstk.Library("bias", unit=1e-6, precision=1e-9)
@@ -46,71 +47,19 @@ link_unit = kit.pcell_unit(library, "rppd", "rppd_w1_l2", w="1u", l="2u", b="0")
 
 
 # ---------------------------------------------------------------- unit helpers
-def strip(x, length, side):
-    """Metal1 source/drain strip (x0, x1) of a MOS unit at x: 'left' or 'right'."""
-    extent = length + 0.68
-    return (x + 0.07, x + 0.23) if side == "left" else (x + extent - 0.23, x + extent - 0.07)
-
-
-def strip_centre(x, length, side):
-    return sum(strip(x, length, side)) / 2
-
-
-def gate_head(x, y, length, width, side="top"):
-    """Poly head, contacts and a Metal1 pad above (top) or below (bottom) a unit's gate.
-
-    Returns the pad's (y0, y1)."""
-    g0, g1 = x + 0.34, x + 0.34 + length
-    if side == "top":
-        poly, cont, metal = (y + width, y + width + 0.9), (y + width + 0.45, y + width + 0.8), \
-            (y + width + 0.4, y + width + 0.85)
-    else:
-        poly, cont, metal = (y - 0.9, y), (y - 0.8, y - 0.45), (y - 0.85, y - 0.4)
-    box(top, "GatPoly", g0, poly[0], g1, poly[1])
-    cut_array(top, "Cont", g0 + 0.1, cont[0], g1 - 0.1, cont[1])
-    box(top, "Metal1", g0, metal[0], g1, metal[1])
-    return metal
-
-
 def dummy_to_rail(x, y, length, rail_top):
     """A dummy unit: gate head below it, gate and both strips joined down to the rail or tie
     whose top is at rail_top."""
-    gate_head(x, y, length, 0, side="bottom")
+    gate_head(top, x, y, length, 0, side="bottom")
     box(top, "Metal1", x + 0.07, rail_top, x + length + 0.61, y - 0.4)
     for a, b in (strip(x, length, "left"), strip(x, length, "right")):
         box(top, "Metal1", a, y - 0.4, b, y)
 
 
-def via1(x, y):
-    """One Via1 cut centred on (x, y); the metals are drawn apart."""
-    cut_array(top, "Via1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def strip_to_track(x, length, side, y):
-    """A Metal1 pad on a strip and a Via1 up to a Metal2 track at y; returns the strip's x."""
-    xc = strip_centre(x, length, side)
-    box(top, "Metal1", xc - 0.2, y - 0.25, xc + 0.2, y + 0.25)
-    via1(xc, y)
-    return xc
-
-
-def track(x0, x1, y, width=0.5):
-    """A horizontal Metal2 track."""
-    box(top, "Metal2", x0, y - width / 2, x1, y + width / 2)
-
-
-def sides(index, count):
-    """(source, drain) sides of a unit: mirrored in the right half of a row."""
-    return ("right", "left") if index >= count // 2 else ("left", "right")
-
-
 # ---------------------------------------------------------------- VSS rail and tie
 X0, X1 = 1.6, 62.8
 VSS_RAIL = (X0, 0.0, X1, 1.0)
-kit.substrate_tie(top, *VSS_RAIL)
-box(top, "Metal2", *VSS_RAIL)
-cut_array(top, "Via1", VSS_RAIL[0] + 0.06, VSS_RAIL[1] + 0.06, VSS_RAIL[2] - 0.06,
-          VSS_RAIL[3] - 0.06)
+kit.vss_rail(top, *VSS_RAIL)
 TIE = (X0, 41.0, X1, 41.8)
 kit.substrate_tie(top, *TIE)
 
@@ -169,7 +118,7 @@ for index, kind in enumerate(N_ORDER):
     if kind == "D":
         dummy_to_rail(x, N_Y, N_L, TIE[3])
         continue
-    gate_head(x, N_Y, N_L, N_W)
+    gate_head(top, x, N_Y, N_L, N_W)
     source, drain = sides(index, len(N_ORDER))
     s0, s1 = strip(x, N_L, source)
     d0, d1 = strip(x, N_L, drain)
@@ -177,8 +126,8 @@ for index, kind in enumerate(N_ORDER):
         box(top, "Metal1", d0, N_Y + N_W, d1, ng_rail[1])
         box(top, "Metal1", s0, TIE[3], s1, N_Y)
         continue
-    nr_end = max(nr_end, strip_to_track(x, N_L, source, NR_Y) + 0.25)
-    xd = strip_to_track(x, N_L, drain, BS_Y)
+    nr_end = max(nr_end, strip_to_track(top, x, N_L, source, NR_Y) + 0.25)
+    xd = strip_to_track(top, x, N_L, drain, BS_Y)
     bs_start = xd - 0.25 if bs_start is None else bs_start
 box(top, "ThickGateOx", N_X - 0.27, N_Y - 0.52,
     N_X + N_PITCH * (len(N_ORDER) - 1) + N_L + 0.95, N_Y + N_W + 0.52)
@@ -188,14 +137,14 @@ NR_X = sum(LEFT_HEAD) / 2
 nr_head_y = slot_y(19) + 0.5
 via_stack(top, NR_X, nr_head_y, "Metal1", "Metal2", width=0.4, height=0.5)
 box(top, "Metal2", NR_X - 0.25, nr_head_y - 0.25, NR_X + 0.25, NR_Y + 0.25)
-track(NR_X - 0.25, nr_end, NR_Y)
+track(top, NR_X - 0.25, nr_end, NR_Y)
 
 # ---------------------------------------------------------------- xmn3, xmn4 and xrlink
 S_X3, S_X4, S_Y, S_L = 44.0, 50.6, 44.4, 5.0
 kit.place(top, small_nmos, S_X3, S_Y)
 kit.place(top, small_nmos, S_X4, S_Y)
-nb_rail = gate_head(S_X3, S_Y, S_L, 1.0)
-gate_head(S_X4, S_Y, S_L, 1.0)
+nb_rail = gate_head(top, S_X3, S_Y, S_L, 1.0)
+gate_head(top, S_X4, S_Y, S_L, 1.0)
 box(top, "Metal1", S_X3 + 0.34, nb_rail[0], S_X4 + 0.34 + S_L, nb_rail[1])
 for x in (S_X3, S_X4):                                         # sources on the left, to VSS
     s0, s1 = strip(x, S_L, "left")
@@ -211,7 +160,7 @@ LINK_MID = LINK_X + 0.5
 BS_HEAD_Y, PB_HEAD_Y = LINK_Y - 0.28, LINK_Y + 2.28
 via_stack(top, LINK_MID, BS_HEAD_Y, "Metal1", "Metal2", width=0.5, height=0.5)
 via_stack(top, LINK_MID, PB_HEAD_Y, "Metal1", "Metal2", width=0.5, height=0.5)
-track(bs_start, LINK_MID + 0.25, BS_Y)
+track(top, bs_start, LINK_MID + 0.25, BS_Y)
 box(top, "Metal2", LINK_MID - 0.25, BS_Y, LINK_MID + 0.25, BS_HEAD_Y)
 box(top, "ThickGateOx", S_X3 - 0.27, S_Y - 0.52, S_X4 + S_L + 0.95, S_Y + 1.52)
 
@@ -239,7 +188,7 @@ for kind, x, length, cell in P_ROW:
     source = "left" if drain == "right" else "right"
     s0, s1 = strip(x, length, source)
     box(top, "Metal1", s0, VDD_RAIL[3], s1, P_Y)
-    pad = gate_head(x, P_Y, length, 2.0)
+    pad = gate_head(top, x, P_Y, length, 2.0)
     drain_x[kind] = strip_centre(x, length, drain)
     if kind == "4":                                            # diode: drain up to its gate pad
         d0, d1 = strip(x, length, drain)
@@ -254,18 +203,18 @@ box(top, "Metal1", first, pb_rail[0], last, pb_rail[1])
 for kind, y_low in (("1", sum(ng_rail) / 2), ("2", BS_Y)):
     x = drain_x[kind]
     box(top, "Metal1", x - 0.2, DRAIN_Y - 0.25, x + 0.2, DRAIN_Y + 0.25)
-    via1(x, DRAIN_Y)
+    via1(top, x, DRAIN_Y)
     box(top, "Metal2", x - 0.25, y_low - 0.25, x + 0.25, DRAIN_Y + 0.25)
-via1(drain_x["1"], sum(ng_rail) / 2)
+via1(top, drain_x["1"], sum(ng_rail) / 2)
 # nb: xmp3's drain down to the nb rail
 x = drain_x["3"]
 box(top, "Metal1", x - 0.2, DRAIN_Y - 0.25, x + 0.2, DRAIN_Y + 0.25)
-via1(x, DRAIN_Y)
+via1(top, x, DRAIN_Y)
 box(top, "Metal2", x - 0.25, sum(nb_rail) / 2 - 0.25, x + 0.25, DRAIN_Y + 0.25)
-via1(x, sum(nb_rail) / 2)
+via1(top, x, sum(nb_rail) / 2)
 # pb: from the pb rail above the right dummy down to xrlink's upper head
 box(top, "Metal2", LINK_MID - 0.25, PB_HEAD_Y, LINK_MID + 0.25, sum(pb_rail) / 2 + 0.25)
-via1(LINK_MID, sum(pb_rail) / 2)
+via1(top, LINK_MID, sum(pb_rail) / 2)
 # pa: xmn4's drain up on Metal3 to xmp4's drain
 PA_HIGH = (drain_x["4"], DRAIN_Y)
 wire(top, "Metal3", [PA_LOW, (PA_LOW[0], PA_HIGH[1]), PA_HIGH], 0.5)
@@ -281,10 +230,4 @@ kit.pin_label(top, "Metal1", "pa", pa_pad[0] + 1.0, pb_rail[0], pa_pad[1] - 1.0,
 kit.pin_label(top, "Metal1", "ng", 8.0, ng_rail[0], 10.0, ng_rail[1])
 kit.pin_label(top, "Metal2", "nr", 4.0, NR_Y - 0.25, 6.0, NR_Y + 0.25)
 
-library.add(top)
-kit.BUILD.mkdir(parents=True, exist_ok=True)
-output = kit.BUILD / "bias.gds"
-library.write_gds(str(output))
-x_min, y_min = top.bounding_box()[0]
-x_max, y_max = top.bounding_box()[1]
-print(f"{output}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
+kit.write_block(top, library)

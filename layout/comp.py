@@ -29,7 +29,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import box, cut_array, via_stack  # noqa: E402
+from kit import (  # noqa: E402
+    box, cut_array, gate_head, sides, strip, strip_to_track, track, via1, via_stack)
 
 top = gdstk.Cell("comp")
 library = gdstk.Library("comp", unit=1e-6, precision=1e-9)
@@ -45,63 +46,10 @@ gain_unit = kit.pcell_unit(library, "nmosHV", "nmos_hv_w0p5_l2p5", w="0.5u", l="
 outn_unit = kit.pcell_unit(library, "nmosHV", "nmos_hv_w1_l0p45", w="1u", l="0.45u", ng="1")
 
 
-# ---------------------------------------------------------------- unit helpers
-def strip(x, length, side):
-    """Metal1 source/drain strip (x0, x1) of a unit at x: 'left' or 'right'."""
-    extent = length + 0.68
-    return (x + 0.07, x + 0.23) if side == "left" else (x + extent - 0.23, x + extent - 0.07)
-
-
-def strip_centre(x, length, side):
-    return sum(strip(x, length, side)) / 2
-
-
-def gate_head(x, y, length, width, side="top"):
-    """Poly head, contacts and a Metal1 pad above (top) or below (bottom) a unit's gate.
-
-    Returns the pad's (y0, y1)."""
-    g0, g1 = x + 0.34, x + 0.34 + length
-    if side == "top":
-        poly, cont, metal = (y + width, y + width + 0.9), (y + width + 0.45, y + width + 0.8), \
-            (y + width + 0.4, y + width + 0.85)
-    else:
-        poly, cont, metal = (y - 0.9, y), (y - 0.8, y - 0.45), (y - 0.85, y - 0.4)
-    box(top, "GatPoly", g0, poly[0], g1, poly[1])
-    cut_array(top, "Cont", g0 + 0.1, cont[0], g1 - 0.1, cont[1])
-    box(top, "Metal1", g0, metal[0], g1, metal[1])
-    return metal
-
-
-def via1(x, y):
-    """One Via1 cut centred on (x, y); the metals are drawn apart."""
-    cut_array(top, "Via1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def strip_to_track(x, length, side, y):
-    """A Metal1 pad on a strip and a Via1 up to the Metal2 track at y; returns the strip's x."""
-    xc = strip_centre(x, length, side)
-    box(top, "Metal1", xc - 0.2, y - 0.25, xc + 0.2, y + 0.25)
-    via1(xc, y)
-    return xc
-
-
-def track(x0, x1, y, width=0.5):
-    """A horizontal Metal2 track."""
-    box(top, "Metal2", min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
-
-
-def sides(index, count):
-    """(source, drain) sides of a unit: mirrored in the right half of a row."""
-    return ("right", "left") if index >= count // 2 else ("left", "right")
-
-
 # ---------------------------------------------------------------- VSS rail and tie column
 RIGHT = 38.6                                          # the block's right edge
 VSS_RAIL = (0.5, 0.0, RIGHT, 1.0)
-kit.substrate_tie(top, *VSS_RAIL)
-box(top, "Metal2", *VSS_RAIL)
-cut_array(top, "Via1", VSS_RAIL[0] + 0.06, VSS_RAIL[1] + 0.06, VSS_RAIL[2] - 0.06,
-          VSS_RAIL[3] - 0.06)
+kit.vss_rail(top, *VSS_RAIL)
 TIE_COLUMN = (0.5, VSS_RAIL[3], 1.3, 13.35)
 kit.substrate_tie(top, *TIE_COLUMN,
                   contacts=(TIE_COLUMN[0], TIE_COLUMN[1] + 0.3, TIE_COLUMN[2], TIE_COLUMN[3]))
@@ -126,7 +74,7 @@ box(top, "Metal1", TIE_COLUMN[0], VSS_RAIL[3], M_X + 0.23, vss_bar_top)
 # dummies: gate heads outward, Metal1 over strips and pad, all on VSS
 for index, side in ((0, "bottom"), (len(M_ORDER) - 1, "top")):
     y = m_y(index)
-    pad = gate_head(M_X, y, M_L, M_W, side=side)
+    pad = gate_head(top, M_X, y, M_L, M_W, side=side)
     if side == "bottom":
         box(top, "Metal1", M_X + 0.07, VSS_RAIL[3], M_X + M_EXTENT - 0.07, y)
     else:
@@ -168,17 +116,17 @@ kit.well_tie(top, *V_TIE)
 
 # xgain: source to VSS, gate head above on the first track, drain up to second (Metal2)
 kit.place(top, gain_unit, G_X, N_Y)
-gate_pad = gate_head(G_X, N_Y, G_L, G_W)
+gate_pad = gate_head(top, G_X, N_Y, G_L, G_W)
 FIRST_LOW = sum(gate_pad) / 2
 s0, s1 = strip(G_X, G_L, "left")
 box(top, "Metal1", s0, VSS_RAIL[3], s1, N_Y)
 xg = G_X + 0.34 + G_L / 2
-via1(xg, FIRST_LOW)
-track(TRUNK["first"] - 0.25, xg + 0.25, FIRST_LOW)
+via1(top, xg, FIRST_LOW)
+track(top, TRUNK["first"] - 0.25, xg + 0.25, FIRST_LOW)
 via_stack(top, TRUNK["first"], FIRST_LOW, "Metal2", "Metal3")
 trunk_low["first"] = min(trunk_low["first"], FIRST_LOW)
 SECOND_Y = 4.0                                       # second, Metal2, between the rows
-xd_gain = strip_to_track(G_X, G_L, "right", N_Y + G_W / 2)
+xd_gain = strip_to_track(top, G_X, G_L, "right", N_Y + G_W / 2)
 box(top, "Metal2", xd_gain - 0.25, N_Y, xd_gain + 0.25, SECOND_Y + 0.25)
 
 # VDD row: sources up to the tie, gate heads below; pb joins xtail's and xload's gates
@@ -187,10 +135,10 @@ for x, unit, length in ((T_X, tail_unit, T_L), (LOAD_X, load_unit, LOAD_L),
     kit.place(top, unit, x, V_Y)
     s0, s1 = strip(x, length, "left")
     box(top, "Metal1", s0, V_Y + 2.0, s1, V_TIE[1])
-pb_pad = gate_head(T_X, V_Y, T_L, 2.0, side="bottom")
-gate_head(LOAD_X, V_Y, LOAD_L, 2.0, side="bottom")
+pb_pad = gate_head(top, T_X, V_Y, T_L, 2.0, side="bottom")
+gate_head(top, LOAD_X, V_Y, LOAD_L, 2.0, side="bottom")
 box(top, "Metal1", T_X + 0.34, pb_pad[0], LOAD_X + 0.34 + LOAD_L, pb_pad[1])
-xd_load = strip_to_track(LOAD_X, LOAD_L, "right", V_Y + 0.5)
+xd_load = strip_to_track(top, LOAD_X, LOAD_L, "right", V_Y + 0.5)
 box(top, "Metal2", xd_load - 0.25, SECOND_Y - 0.25, xd_load + 0.25, V_Y + 0.75)
 
 # inverter: xoutn below xoutp, one gate poly between them with its contact on second
@@ -202,8 +150,8 @@ box(top, "GatPoly", g0, N_Y + 1.0, g1, V_Y)
 gc = (g0 + g1) / 2
 cut_array(top, "Cont", gc - 0.09, SECOND_Y - 0.09, gc + 0.09, SECOND_Y + 0.09)
 box(top, "Metal1", g0 - 0.8, SECOND_Y - 0.15, g1 + 0.01, SECOND_Y + 0.15)
-via1(g0 - 0.55, SECOND_Y)
-track(xd_gain - 0.25, g0 - 0.3, SECOND_Y)
+via1(top, g0 - 0.55, SECOND_Y)
+track(top, xd_gain - 0.25, g0 - 0.3, SECOND_Y)
 # out: both drains to one Metal1 bar right of the inverter
 OUT_X = INV_X + INV_L + 1.45
 d0, _ = strip(INV_X, INV_L, "right")
@@ -232,7 +180,7 @@ reach = {net: [] for net in P_TRACK}
 for index, kind in enumerate(P_ORDER):
     x = P_X + P_PITCH * index
     kit.place(top, pair_unit, x, P_Y)
-    pad = gate_head(x, P_Y, P_L, P_W)
+    pad = gate_head(top, x, P_Y, P_L, P_W)
     if kind == "D":
         # gate and both strips on tail: strips down to the tie, up to the gate pad
         box(top, "Metal1", x + 0.07, pad[0], x + P_EXTENT - 0.07, pad[1])
@@ -243,30 +191,30 @@ for index, kind in enumerate(P_ORDER):
     s0, s1 = strip(x, P_L, source)
     box(top, "Metal1", s0, P_TIE[3], s1, P_Y)
     net = P_DRAIN[kind]
-    reach[net].append(strip_to_track(x, P_L, drain, P_TRACK[net]))
+    reach[net].append(strip_to_track(top, x, P_L, drain, P_TRACK[net]))
     gate_net = P_GATE[kind]
     xg = x + 0.34 + P_L / 2
     box(top, "Metal1", xg - 0.25, pad[0], xg + 0.25, P_TRACK[gate_net] + 0.25)
-    via1(xg, P_TRACK[gate_net])
+    via1(top, xg, P_TRACK[gate_net])
     reach[gate_net].append(xg)
 for net in ("mirror", "first"):
     x0 = min(reach[net] + [TRUNK[net]]) - 0.25
     x1 = max(reach[net] + [TRUNK[net]]) + 0.25
-    track(x0, x1, P_TRACK[net])
+    track(top, x0, x1, P_TRACK[net])
     via_stack(top, TRUNK[net], P_TRACK[net], "Metal2", "Metal3")
     box(top, "Metal3", TRUNK[net] - 0.25, trunk_low[net] - 0.25, TRUNK[net] + 0.25,
         P_TRACK[net] + 0.25)
 PORT_X = 0.5                                         # inp and inn tracks start at the left edge
 for net in ("inp", "inn"):
-    track(PORT_X, max(reach[net]) + 0.25, P_TRACK[net])
+    track(top, PORT_X, max(reach[net]) + 0.25, P_TRACK[net])
 # ThickGateOx 0.98 um above the mirror's (TGO.e), the tie inside it
 box(top, "ThickGateOx", PAIR_WELL[0], PAIR_WELL[1] + 0.2, PAIR_WELL[2], PAIR_WELL[3])
 
 # xtail's drain up to the tail tie (Metal2 across the VDD tie)
-xt = strip_to_track(T_X, T_L, "right", V_Y + 1.5)
+xt = strip_to_track(top, T_X, T_L, "right", V_Y + 1.5)
 TAIL_Y = sum(P_TIE[1::2]) / 2
 box(top, "Metal2", xt - 0.25, V_Y + 1.25, xt + 0.25, TAIL_Y + 0.25)
-via1(xt, TAIL_Y)
+via1(top, xt, TAIL_Y)
 
 # ---------------------------------------------------------------- ports and probed nets
 kit.pin_label(top, "Metal2", "VSS", 20.0, VSS_RAIL[1], 22.0, VSS_RAIL[3])
@@ -286,10 +234,4 @@ kit.pin_label(top, "Metal2", "first", 17.0, FIRST_LOW - 0.25, 18.0, FIRST_LOW + 
 kit.pin_label(top, "Metal2", "second", xd_gain + 0.5, SECOND_Y - 0.25, xd_gain + 1.0,
               SECOND_Y + 0.25)
 
-library.add(top)
-kit.BUILD.mkdir(parents=True, exist_ok=True)
-output = kit.BUILD / "comp.gds"
-library.write_gds(str(output))
-x_min, y_min = top.bounding_box()[0]
-x_max, y_max = top.bounding_box()[1]
-print(f"{output}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
+kit.write_block(top, library)

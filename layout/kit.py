@@ -1,8 +1,9 @@
 """Layout helpers shared by the drawn blocks of tinyrailwatch (IHP SG13G2).
 
 Layer numbers from the kit's sg13g2.lyp, kit PCells made through KLayout one at a time,
-the kit's npn13G2 cell, and small gdstk helpers for boxes, vias, taps and labels.
-Coordinates are in um.
+the kit's npn13G2 cell, and small gdstk helpers for boxes, vias, tracks, taps, the VSS rail,
+labels, the strips and gate heads of MOS units, and writing a block's GDS. The helpers that
+draw take the cell first. Coordinates are in um.
 """
 
 import os
@@ -123,6 +124,64 @@ def via_stack(cell, x, y, bottom, top, width=0.5, height=0.5):
                       x1 - CUT_ENCLOSURE, y1 - CUT_ENCLOSURE)
 
 
+def via1(cell, x, y, pads=False):
+    """One Via1 cut centred on (x, y); with pads, a Metal1 pad 0.4 x 0.5 and a Metal2 pad
+    0.5 x 0.5 round it, else the metals are drawn apart."""
+    if pads:
+        box(cell, "Metal1", x - 0.2, y - 0.25, x + 0.2, y + 0.25)
+        box(cell, "Metal2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    cut_array(cell, "Via1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def track(cell, x0, x1, y, width=0.5):
+    """A horizontal Metal2 track from x0 to x1 at y."""
+    box(cell, "Metal2", x0, y - width / 2, x1, y + width / 2)
+
+
+# MOS units: a kit nmosHV/pmosHV PCell with ng=1 placed at (x, y), its Activ from x to
+# x + length + 0.68 and from y to y + width, the gate from x + 0.34 to x + 0.34 + length
+def strip(x, length, side):
+    """Metal1 source/drain strip (x0, x1) of a MOS unit at x: 'left' or 'right'."""
+    extent = length + 0.68
+    return (x + 0.07, x + 0.23) if side == "left" else (x + extent - 0.23, x + extent - 0.07)
+
+
+def strip_centre(x, length, side):
+    """The x of the middle of a MOS unit's strip on one side."""
+    return sum(strip(x, length, side)) / 2
+
+
+def sides(index, count):
+    """(source, drain) sides of unit index of a row of count: mirrored in the right half."""
+    return ("right", "left") if index >= count // 2 else ("left", "right")
+
+
+def gate_head(cell, x, y, length, width, side="top", pad=None):
+    """Poly head, contacts and a Metal1 pad above (top) or below (bottom) a MOS unit's gate.
+
+    Returns the pad's (y0, y1); pad (x0, x1) narrows the contacts and the Metal1."""
+    g0, g1 = x + 0.34, x + 0.34 + length
+    if side == "top":
+        poly, cont, metal = (y + width, y + width + 0.9), (y + width + 0.45, y + width + 0.8), \
+            (y + width + 0.4, y + width + 0.85)
+    else:
+        poly, cont, metal = (y - 0.9, y), (y - 0.8, y - 0.45), (y - 0.85, y - 0.4)
+    box(cell, "GatPoly", g0, poly[0], g1, poly[1])
+    p0, p1 = pad or (g0, g1)
+    cut_array(cell, "Cont", p0 + 0.1, cont[0], p1 - 0.1, cont[1])
+    box(cell, "Metal1", p0, metal[0], p1, metal[1])
+    return metal
+
+
+def strip_to_track(cell, x, length, side, y):
+    """A Metal1 pad on a MOS unit's strip and a Via1 up to the Metal2 track at y; returns the
+    strip's x."""
+    xc = strip_centre(x, length, side)
+    box(cell, "Metal1", xc - 0.2, y - 0.25, xc + 0.2, y + 0.25)
+    via1(cell, xc, y)
+    return xc
+
+
 def substrate_tie(cell, x0, y0, x1, y1, contacts=None):
     """A ptap: Activ in pSD with contacts and Metal1 over the box.
 
@@ -133,6 +192,13 @@ def substrate_tie(cell, x0, y0, x1, y1, contacts=None):
     box(cell, "Metal1", x0, y0, x1, y1)
     cx0, cy0, cx1, cy1 = contacts or (x0, y0, x1, y1)
     cut_array(cell, "Cont", cx0 + 0.07, cy0 + 0.07, cx1 - 0.07, cy1 - 0.07)
+
+
+def vss_rail(cell, x0, y0, x1, y1):
+    """A VSS rail: a substrate tie over the box with Metal2 over it, joined by Via1 cuts."""
+    substrate_tie(cell, x0, y0, x1, y1)
+    box(cell, "Metal2", x0, y0, x1, y1)
+    cut_array(cell, "Via1", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
 
 
 def well_tie(cell, x0, y0, x1, y1):
@@ -255,3 +321,16 @@ def place(top, cell, x, y, rotation=0, x_reflection=False):
                                 x_reflection=x_reflection)
     top.add(reference)
     return reference
+
+
+def write_block(cell, library):
+    """Add a block's top cell to its library, write build/layout/NAME.gds (NAME the cell's
+    name) and print the block's size; returns the GDS path."""
+    library.add(cell)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    output = BUILD / f"{cell.name}.gds"
+    library.write_gds(str(output))
+    x_min, y_min = cell.bounding_box()[0]
+    x_max, y_max = cell.bounding_box()[1]
+    print(f"{output}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
+    return output

@@ -27,7 +27,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import box, cut_array, via_stack  # noqa: E402
+from kit import box, cut_array, gate_head, strip, strip_centre, via1, via_stack  # noqa: E402
 
 top = gdstk.Cell("mr_in")
 library = gdstk.Library("mr_in", unit=1e-6, precision=1e-9)
@@ -52,37 +52,10 @@ capacitor = kit.pcell_unit(library, "cmim", "cmim_w26_l26", w="26u", l="26u")
 
 
 # ---------------------------------------------------------------- unit helpers
-def strip(x, length, side):
-    """Metal1 source/drain strip (x0, x1) of a MOS unit at x: 'left' or 'right'."""
-    extent = length + 0.68
-    return (x + 0.07, x + 0.23) if side == "left" else (x + extent - 0.23, x + extent - 0.07)
-
-
-def strip_centre(x, length, side):
-    return sum(strip(x, length, side)) / 2
-
-
-def gate_head(x, y, length, width, side):
-    """Poly head, contacts and a Metal1 pad above (top) or below (bottom) a unit's gate.
-
-    Returns the pad (x0, y0, x1, y1)."""
-    g0, g1 = x + 0.34, x + 0.34 + length
-    if side == "top":
-        poly, cont, metal = (y + width, y + width + 0.9), (y + width + 0.45, y + width + 0.8), \
-            (y + width + 0.4, y + width + 0.85)
-    else:
-        poly, cont, metal = (y - 0.9, y), (y - 0.8, y - 0.45), (y - 0.85, y - 0.4)
-    box(top, "GatPoly", g0, poly[0], g1, poly[1])
-    cut_array(top, "Cont", g0 + 0.1, cont[0], g1 - 0.1, cont[1])
-    box(top, "Metal1", g0, metal[0], g1, metal[1])
-    return g0, metal[0], g1, metal[1]
-
-
-def via1(x, y):
-    """One Via1 cut centred on (x, y) with Metal1 and Metal2 pads 0.4 x 0.5."""
-    box(top, "Metal1", x - 0.2, y - 0.25, x + 0.2, y + 0.25)
-    box(top, "Metal2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    cut_array(top, "Via1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+def gate_pad(x, y, length, width, side):
+    """kit.gate_head on a unit; returns the Metal1 pad as a box (x0, y0, x1, y1)."""
+    y0, y1 = gate_head(top, x, y, length, width, side)
+    return x + 0.34, y0, x + 0.34 + length, y1
 
 
 def riser(metal, x, y0, y1, width=0.5):
@@ -93,10 +66,7 @@ def riser(metal, x, y0, y1, width=0.5):
 # ---------------------------------------------------------------- VSS rail, tie and trunk
 CAP_X, CAP_Y, CAP_SIZE = 106.0, 2.5, 26.0
 VSS_RAIL = (0.7, 0.0, CAP_X + CAP_SIZE + 0.6, 1.0)
-kit.substrate_tie(top, *VSS_RAIL)
-box(top, "Metal2", *VSS_RAIL)
-cut_array(top, "Via1", VSS_RAIL[0] + 0.06, VSS_RAIL[1] + 0.06, VSS_RAIL[2] - 0.06,
-          VSS_RAIL[3] - 0.06)
+kit.vss_rail(top, *VSS_RAIL)
 TIE = (0.95, 7.2, 102.6, 8.0)
 kit.substrate_tie(top, *TIE)
 VSS_TRUNK_X = 1.2                                      # Metal2 from the rail up to xkeep's gate
@@ -132,7 +102,7 @@ FILT_X = 103.6
 FILT_LOW = slot_y(0) + 0.25
 x0, y0, _, y1 = head(0, "right")
 box(top, "Metal1", x0, y0, FILT_X + 0.25, y1)
-via1(FILT_X, FILT_LOW)
+via1(top, FILT_X, FILT_LOW, pads=True)
 
 # ---------------------------------------------------------------- nMOS row (columns A to D)
 N_Y = 10.0
@@ -146,7 +116,7 @@ def place_row(devices, y, side):
     pads = {}
     for column, (cell, length, width) in devices.items():
         kit.place(top, cell, COLUMN_X[column], y)
-        pads[column] = gate_head(COLUMN_X[column], y, length, width, side)
+        pads[column] = gate_pad(COLUMN_X[column], y, length, width, side)
     return pads
 
 
@@ -235,40 +205,40 @@ for column in "ABCD":
 SCH_Y = 12.9
 box(top, "Metal1", n_pad["A"][0], SCH_Y - 0.2, LINK_X["B"] + 0.25, SCH_Y + 0.2)
 sch_x = strip_centre(COLUMN_X["C"], 1.0, "right")
-via1(sch_x, N_Y + 0.25)
-via1(sch_x, P_Y + 0.25)
+via1(top, sch_x, N_Y + 0.25, pads=True)
+via1(top, sch_x, P_Y + 0.25, pads=True)
 riser("Metal2", sch_x, N_Y + 0.25, P_Y + 0.25)
 box(top, "Metal2", LINK_X["B"] - 0.25, SCH_Y - 0.25, sch_x + 0.25, SCH_Y + 0.25)
-via1(LINK_X["B"], SCH_Y)
+via1(top, LINK_X["B"], SCH_Y, pads=True)
 # filt: the gate pads of C and D joined, out to the filt riser
 box(top, "Metal1", n_pad["C"][0], n_pad["C"][1], FILT_X + 0.25, n_pad["C"][3])
 FILT_HIGH = sum(n_pad["C"][1::2]) / 2
-via1(FILT_X, FILT_HIGH)
+via1(top, FILT_X, FILT_HIGH, pads=True)
 riser("Metal2", FILT_X, FILT_LOW, FILT_HIGH)
 # mr_ok: xout_n and xout_p drains (right strips) on a Metal2 riser
 ok_x = strip_centre(COLUMN_X["A"], 0.45, "right")
-via1(ok_x, N_Y + 0.5)
-via1(ok_x, P_Y + 1.0)
+via1(top, ok_x, N_Y + 0.5, pads=True)
+via1(top, ok_x, P_Y + 1.0, pads=True)
 riser("Metal2", ok_x, N_Y + 0.5, P_Y + 1.0)
 
 # ---------------------------------------------------------------- xstrong and nmr
 S_X = 6.0
 kit.place(top, strong, S_X, P_Y)
-bgok_pad = gate_head(S_X, P_Y, 2.0, 1.0, "bottom")
+bgok_pad = gate_pad(S_X, P_Y, 2.0, 1.0, "bottom")
 s0, s1 = strip(S_X, 2.0, "right")                              # source to VDD
 box(top, "Metal1", s0, P_Y + 1.0, s1, VDD_RAIL[1])
 d0, d1 = strip(S_X, 2.0, "left")                               # drain, nmr
 NMR_STRONG = P_Y + 0.5
 box(top, "Metal1", NMR_X, NMR_STRONG - 0.25, d1, NMR_STRONG + 0.25)
-via1(NMR_X, NMR_STRONG)
+via1(top, NMR_X, NMR_STRONG, pads=True)
 
 # ---------------------------------------------------------------- xkeep (nmr to VDD, gate on VSS)
 kit.place(top, keeper, K_X, K_Y)
-keep_pad = gate_head(K_X, K_Y, 100.0, 0.5, "top")
+keep_pad = gate_pad(K_X, K_Y, 100.0, 0.5, "top")
 s0, s1 = strip(K_X, 100.0, "right")                            # source to VDD
 box(top, "Metal1", s0, VDD_RAIL[3], s1, K_Y)
 NMR_HIGH = K_Y + 0.25                                          # left strip, nmr
-via1(NMR_X, NMR_HIGH)
+via1(top, NMR_X, NMR_HIGH, pads=True)
 via_stack(top, NMR_X, NMR_LOW, "Metal1", "Metal2", width=0.4, height=0.5)
 riser("Metal2", NMR_X, NMR_LOW, NMR_HIGH)
 # gate: a Via1 at the pad's left end, Metal2 to the VSS trunk
@@ -298,10 +268,4 @@ kit.pin_label(top, "Metal1", "bgok", bgok_pad[0] + 0.3, bgok_pad[1], bgok_pad[2]
 kit.pin_label(top, "Metal2", "mr_ok", ok_x - 0.25, 12.0, ok_x + 0.25, 13.5)
 kit.pin_label(top, "Metal2", "filt", FILT_X - 0.25, 8.5, FILT_X + 0.25, 9.5)
 
-library.add(top)
-kit.BUILD.mkdir(parents=True, exist_ok=True)
-output = kit.BUILD / "mr_in.gds"
-library.write_gds(str(output))
-x_min, y_min = top.bounding_box()[0]
-x_max, y_max = top.bounding_box()[1]
-print(f"{output}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
+kit.write_block(top, library)
