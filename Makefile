@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES  := ramp thresh mr drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer mrin model
 CORNERS  := tt slow fast
 DEVICES  := nmos pmos
-DRAWN    := bg_core bg_amp
+DRAWN    := bg_core bg_amp bias rail_div comp mr_in
 # drawn blocks with npn13G2 units, whose extracted netlist gets selft = 0
 HBT_DRAWN := bg_core
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -76,7 +76,7 @@ layout: tools
 	  echo "layout $$block"; \
 	  $(PYTHON) layout/$$block.py && \
 	  $(PYTHON) layout/check.py $$block && \
-	  signoff extract signoff/bandgap.toml $$block && \
+	  signoff extract signoff/drawn.toml $$block && \
 	  { case " $(HBT_DRAWN) " in *" $$block "*) $(PYTHON) layout/extracted.py $$block;; esac; } \
 	  || exit 1; \
 	done

@@ -75,7 +75,10 @@ if goodhigh2v5 > 1.25
     print tpd_fall_2v5_us
   end
 end
-* trip point on the slow ramp: systematic offset, with under 0.3 mV of delay in it
+* v(tap) on the slow ramp as good first passes half the rail: not the static offset (a DC
+* sweep gives tens of uV), since the comparator's switching kicks charge back into the
+* 1.65 MOhm tap and moves it by several mV at that moment (-2.4 to +4.9 mV at slow, where
+* good toggled three times on the schematic); printed for reading, judged by no row
 if goodramp > halfrail
   meas tran ttrip when v(good)=$&halfrail rise=1 td=10u
   meas tran vtrip find v(tap) at=ttrip

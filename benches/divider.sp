@@ -53,6 +53,15 @@ meas dc ratio_pfw_rise find rpfw_rise when v(pin)=2.91
 meas dc idiv_ua find idiv when v(pin)=3.3
 meas dc idiv_vdd_ua find idiv when v(pin)=$&rail
 meas dc switch_ron_pct find ronpct when v(pin)=2.83
+* the design ratios from ip/rail_div.py's unit counts (216, 7, 119, 6 and 1), ideal switches
+* (tests/test_divider.py holds them to the counts); the worst departure in percent
+let err_fall = abs(ratio_fall/0.37931034 - 1)
+let err_rise = abs(ratio_rise/0.36842105 - 1)
+let err_pfw = abs(ratio_pfw/0.36103152 - 1)
+let err_pfw_rise = abs(ratio_pfw_rise/0.35919540 - 1)
+compose errs values $&err_fall $&err_rise $&err_pfw $&err_pfw_rise
+let ratio_err_pct = 100*vecmax(errs)
+print ratio_err_pct
 let vfall_nominal_v = 1.0435/ratio_fall
 let vrise_nominal_v = 1.0435/ratio_rise
 let vpfw_nominal_v = 1.0435/ratio_pfw

@@ -51,28 +51,7 @@ cc_cell = kit.pcell_unit(library, "cmim", "cmim_w37p5_l37p5", w="37.5u", l="37.5
 cl_cell = kit.pcell_unit(library, "cmim", "cmim_w62p5_l62p5", w="62.5u", l="62.5u")
 
 
-# resistor layers (sg13g2.lyp): PolyRes, the body's poly, becomes GatPoly in a dummy;
-# the HeatRes marker, the Metal1 pins and the texts go
-POLY_RES = (128, 0)
-MARKERS = {(52, 0), kit.layer("Metal1.pin")}
-
-
-def dummy_of(cell, name):
-    """A copy of a flat kit resistor whose body is plain GatPoly: the same poly mask, but no
-    resistor for the LVS, which reads it as wiring."""
-    copy = gdstk.Cell(name)
-    for polygon in cell.polygons:
-        key = (polygon.layer, polygon.datatype)
-        if key in MARKERS:
-            continue
-        polygon = polygon.copy()
-        if key == POLY_RES:
-            polygon.layer, polygon.datatype = kit.layer("GatPoly")
-        copy.add(polygon)
-    return copy
-
-
-dummy_strip = dummy_of(degeneration_unit, "rhigh_w1_l72_dummy")
+dummy_strip = kit.dummy_of(degeneration_unit, "rhigh_w1_l72_dummy")
 library.add(dummy_strip)
 
 

@@ -1,7 +1,7 @@
 """Give every npn13G2 of an extracted block selft=0, as in the schematic.
 
 python3 layout/extracted.py BLOCK
-reads build/extracted/BLOCK.spice (from `signoff extract signoff/bandgap.toml BLOCK`) and
+reads build/extracted/BLOCK.spice (from `signoff extract signoff/drawn.toml BLOCK`) and
 writes build/extracted/BLOCK.selft0.spice. The schematic sets selft=0 because the kit's
 self-heating node stalls the operating point at 1 uA, where a unit heats by microkelvin.
 Exits 1 when the file cannot be read, holds no npn13G2 or has a line it cannot place.

@@ -334,3 +334,24 @@ def write_block(cell, library):
     x_max, y_max = cell.bounding_box()[1]
     print(f"{output}: {x_max - x_min:.1f} x {y_max - y_min:.1f} um")
     return output
+
+
+# resistor layers (sg13g2.lyp): PolyRes, the body's poly, becomes GatPoly in a dummy;
+# the HeatRes marker and the Metal1 pins go
+POLY_RES = (128, 0)
+RESISTOR_MARKERS = {(52, 0), LAYERS["Metal1.pin"]}
+
+
+def dummy_of(cell, name):
+    """A copy of a flat kit resistor whose body is plain GatPoly: the same poly mask, but no
+    resistor for the LVS, which reads it as wiring."""
+    copy = gdstk.Cell(name)
+    for polygon in cell.polygons:
+        key = (polygon.layer, polygon.datatype)
+        if key in RESISTOR_MARKERS:
+            continue
+        polygon = polygon.copy()
+        if key == POLY_RES:
+            polygon.layer, polygon.datatype = LAYERS["GatPoly"]
+        copy.add(polygon)
+    return copy

@@ -79,28 +79,7 @@ library = gdstk.Library("rail_div", unit=1e-6, precision=1e-9)
 unit = kit.pcell_unit(library, "rhigh", "rhigh_w1p4_l20", w="1.4u", l="20u", b="0")
 switch = kit.pcell_unit(library, "nmosHV", "nmos_hv_w8_l0p45", w="8u", l="0.45u", ng="1")
 
-# resistor layers (sg13g2.lyp): PolyRes, the body's poly, becomes GatPoly in a dummy;
-# the HeatRes marker and the Metal1 pins go
-POLY_RES = (128, 0)
-MARKERS = {(52, 0), kit.layer("Metal1.pin")}
-
-
-def dummy_of(cell, name):
-    """A copy of a flat kit resistor whose body is plain GatPoly: the same poly mask, but no
-    resistor for the LVS, which reads it as wiring."""
-    copy = gdstk.Cell(name)
-    for polygon in cell.polygons:
-        key = (polygon.layer, polygon.datatype)
-        if key in MARKERS:
-            continue
-        polygon = polygon.copy()
-        if key == POLY_RES:
-            polygon.layer, polygon.datatype = kit.layer("GatPoly")
-        copy.add(polygon)
-    return copy
-
-
-dummy = dummy_of(unit, "rhigh_w1p4_l20_dummy")
+dummy = kit.dummy_of(unit, "rhigh_w1p4_l20_dummy")
 library.add(dummy)
 
 # ---------------------------------------------------------------- the map

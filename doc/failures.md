@@ -210,8 +210,8 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   still in it after 5 to 8 minutes. On samples 5 and 14, gmin stepping, source stepping and
   the pseudo-transient all failed (no operating point, NaN node voltages); nodesets on the
   bandgap, logic and pin nodes did not help alone, and KLU found the operating point of
-  sample 5 with them and of sample 14 only without them. Looser tolerances failed sooner: reltol 1e-3 found no operating point, and
-  the default abstol and chgtol stopped on a step too small at the first comparator edge.
+  sample 5 with them and of sample 14 only without them. Looser tolerances failed sooner:
+  reltol 1e-3 found no operating point, and the default abstol and chgtol stopped on a step too small at the first comparator edge.
   Bench thresh keeps its cold start. By perf on sample 1's run from the operating point,
   ngspice's own code (the 225 VBIC HBT units of the extracted core among it) took 59% of the
   time, PSP103 20%, libm 10% and the 349 rhigh units (r3_cmc) 7%; the string as ideal
@@ -222,7 +222,7 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   their 60 samples failed in the post script. Runs that must see one state now run from a
   separate worktree of the commit.
 
-## Layout (make layout: bg_core, bg_amp)
+## Layout (make layout: bg_core, bg_amp, bias, rail_div, comp, mr_in)
 
 - **244 Metal1 spacing errors on the npn array's base wiring.** The kit's npn13G2 cell has
   its base in two mirrored strips, either side of the emitter, and the first base wiring
@@ -236,6 +236,32 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   layout against nothing. layout/check.py writes a CDL copy with the element letters.
 - **npn13G2 size mismatch in LVS.** The deck measures the emitter (0.07 x 0.9 um); the
   CDL copy now writes that size on each Q.
+- **bias: LVS mismatch on the first cut.** The six layout dummies (the ends of the 1 : 8
+  pair's row, of the mirror and of R_B, every terminal on a rail) had no counterpart in the
+  schematic, and the kit's LVS keeps shorted devices. They are now listed in ip/bias.sp as
+  shorted xdummy_* instances, as in bg_core and bg_amp (the drawing helper's kit LVS runs).
+- **mr_in: three NW.e errors.** The VDD well tie began at the NWell's edge; outside thick
+  oxide an N+ tie needs 0.24 um of NWell round it. The tie now starts 0.5 um inside.
+- **comp: six NW.e1 errors.** The well ties lie inside ThickGateOx, where the NWell must
+  enclose them by 0.62 um; 0.5 um was drawn, now 0.7 um.
+- **comp: the first floor plan made the extracted comparator 20 to 40% slower.** With a VDD
+  row on top, the output stage's second and out ran as 0.5 um-spaced Metal3 trunks side by
+  side over 26 um (4.7 fF between them, about 10 fF on second): tpd_fall at tt 0.456 us
+  against 0.324 us on the schematic (bench compdelay). The output stage and the tail source
+  moved into a VDD island beside the mirror, so second and out stay local (1.6 fF on second,
+  0.08 fF between them): tpd_fall 0.397 us, and the block shrank from 39.9 x 35.4 to
+  38.2 x 27.0 um.
+- **rail_div: no exact centroids on five rows.** With 5 rows of 71 columns and whole columns
+  of the two large segments, no middle block put every segment's centroid at the array's
+  centre: the segments tap to tapw, tapw to foot and footw to VSS have odd counts, and the
+  last needs the centre. On 7 rows, 119 = 17 x 7 and the tap-to-tapw segment is one column.
+- **rail_div: rhigh units 1.76 um apart broke Sal.d.** At that pitch the implants merge, but
+  the salicide block comes 0.16 um from the neighbour's poly head (0.20 um needed); apart,
+  the implants need 2.22 um (Sal.b). The pitch is 2.3 um.
+- **rail_div: a capacitance-only extraction hides the wires on a DC bench.** Bench divider
+  gave the same ratios to seven digits extracted and schematic. A one-off rc extraction
+  (outside CI, not kept) moved ratio_fall by +0.009% (about -0.25 mV on vfall) and the
+  switch's share of its segment from 0.160% to 0.188%, from the wires to and from the switch.
 
 ## Model (bench model)
 
