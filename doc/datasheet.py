@@ -26,6 +26,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
+# the drawn leaves, as make layout draws them
+DRAWN = ("bg_core", "bg_amp", "bias", "rail_div", "comp", "mr_in")
 CONFIG = ROOT / "signoff" / "tinyrailwatch.toml"
 CORNERS = ("tt", "slow", "fast")
 DPI = 80
@@ -125,7 +127,7 @@ def spec_rows():
 
 
 def extracted_benches(run):
-    """Benches whose decks held the extracted bandgap core (Magic's netlist in their cells)."""
+    """Benches whose decks held extracted leaves (Magic's netlist in their cells)."""
     benches = set()
     for cells in (run / "spec").glob("*/*/cells.spice"):
         if "extracted by Magic" in cells.read_text():
@@ -177,7 +179,7 @@ def source(row, extracted):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model against extracted" if row["figure"].endswith("_err_mv") else "model"
-    return "extracted core" if bench in extracted else "schematic"
+    return "extracted sense path" if bench in extracted else "schematic"
 
 
 def table(values, extracted, commit):
@@ -233,7 +235,7 @@ def plot_vbg(run):
             raise DatasheetError(f"{folder}: the vbg sweeps do not span -40 to 125 C")
         axes.plot([t for t, _ in points], [1e3 * v for _, v in points], label=corner)
     return finish(figure, axes, "temperature (C)", "vbg (mV)",
-                  "Bandgap output, bench bgtemp (extracted core)", "datasheet_vbg.png", legend={})
+                  "Bandgap output, bench bgtemp (extracted sense path)", "datasheet_vbg.png", legend={})
 
 
 def plot_thresholds(values, sweeps):
@@ -260,7 +262,7 @@ def plot_ramp(run):
     shown = [index for index, moment in enumerate(time) if moment <= 60e-6]
     for signal, label in ((rail, "rail (VDD pin)"), (vbg, "vbg"), (nrst, "nRST")):
         axes.plot([1e6 * time[index] for index in shown], [signal[index] for index in shown], label=label)
-    return finish(figure, axes, "time (us)", "V", "Cold 5 us ramp at tt, 27 C, bench ramp (extracted core)",
+    return finish(figure, axes, "time (us)", "V", "Cold 5 us ramp at tt, 27 C, bench ramp (extracted sense path)",
                   "datasheet_ramp.png", legend={})
 
 
@@ -272,7 +274,7 @@ def plot_warning(run):
     for signal, label in ((rail, "rail (VDD pin)"), (npfw, "NPFW"), (nrst, "nRST")):
         axes.plot([1e3 * time[index] for index in shown], [signal[index] for index in shown], label=label)
     return finish(figure, axes, "time (ms)", "V",
-                  "Slow fall and rise at tt, 27 C, bench ramp (extracted core)", "datasheet_warning.png", legend={})
+                  "Slow fall and rise at tt, 27 C, bench ramp (extracted sense path)", "datasheet_warning.png", legend={})
 
 
 def plot_manual_reset(run):
@@ -283,7 +285,7 @@ def plot_manual_reset(run):
     for signal, label in ((nmr, "NMR"), (nrst, "nRST")):
         axes.plot([1e6 * time[index] for index in shown], [signal[index] for index in shown], label=label)
     return finish(figure, axes, "time (us)", "V",
-                  "NMR pressed and released at tt, 27 C, bench mr (extracted core)", "datasheet_mr.png",
+                  "NMR pressed and released at tt, 27 C, bench mr (extracted sense path)", "datasheet_mr.png",
                   legend={})
 
 
@@ -296,7 +298,7 @@ def plot_loop(run):
     other.semilogx(frequency, phase, color="C1")
     other.set_ylabel("phase (deg)", color="C1")
     return finish(figure, axes, "frequency (Hz)", "loop gain (dB)",
-                  "Bandgap loop gain at tt, 3.3 V, bench bgloop (extracted core)", "datasheet_loop.png")
+                  "Bandgap loop gain at tt, 3.3 V, bench bgloop (extracted sense path)", "datasheet_loop.png")
 
 
 def read_samples(run, bench="thresh", figure="vfall_v"):
@@ -336,7 +338,7 @@ def plot_mismatch(run):
     axes.set_yticks(range(len(CORNERS)), [f"{corner}, {len(samples[corner])}" for corner in CORNERS])
     axes.set_ylim(-0.6, len(CORNERS) - 0.2)
     return finish(figure, axes, "vfall (V)", "corner, samples",
-                  "vfall over mismatch, bench thresh (extracted core)",
+                  "vfall over mismatch, bench thresh (extracted sense path)",
                   "datasheet_mismatch.png")
 
 
@@ -450,7 +452,7 @@ def main(arguments):
         extracted = extracted_benches(run)
         sweeps = read_sweeps(Path(args.sweeps))
         out = document(commit, values, extracted, sweeps)
-        sizes = {block: block_size(block) for block in ("bg_core", "bg_amp")}
+        sizes = {block: block_size(block) for block in DRAWN}
         plots = [
             (plot_vbg(run), "vbg against temperature at the three corners (bench bgtemp)."),
             (plot_thresholds(values, sweeps), "Falling and rising thresholds against temperature: "
@@ -476,9 +478,10 @@ def main(arguments):
     for number, (path, caption) in enumerate(plots, 1):
         out += [f"![Figure {number}]({path.name})", "", f"Figure {number}. {caption}", ""]
     out += ["## Layout", "",
-            f"bg_core ({sizes['bg_core']}) and bg_amp ({sizes['bg_amp']}), drawn from the kit's "
-            "own cells; DRC", "clean and LVS matched in the same make check.", "",
-            "![bg_core layout](bg_core_layout.png)", "", "![bg_amp layout](bg_amp_layout.png)", ""]
+            "The six drawn leaves, from the kit's own cells, DRC clean and LVS matched in the same",
+            "make check: " + ", ".join(f"{block} ({sizes[block]})" for block in DRAWN) + ".", ""]
+    for block in DRAWN:
+        out += [f"![{block} layout]({block}_layout.png)", ""]
     (DOC / "datasheet.md").write_text("\n".join(out).rstrip() + "\n")
     print(f"{DOC / 'datasheet.md'}: from the run of {commit}, {len(plots)} plots")
     return 0

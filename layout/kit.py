@@ -9,6 +9,7 @@ draw take the cell first. Coordinates are in um.
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -255,9 +256,13 @@ def pcell(device, name, **parameters):
         return output
     script.write_text(text)
     output.unlink(missing_ok=True)
-    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
-    result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=environment,
-                            capture_output=True, text=True, timeout=300)
+    # the kit's PCell library writes its preprocessed modules under fixed names in the temp
+    # folder and deletes them after: each KLayout run gets a temp folder of its own, so that
+    # two drawings made at once (two planted faults, say) cannot take each other's files
+    with tempfile.TemporaryDirectory(prefix="pcell-") as private:
+        environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=private)
+        result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=environment,
+                                capture_output=True, text=True, timeout=300)
     if result.returncode != 0 or not output.exists():
         sys.stderr.write(result.stdout + result.stderr)
         raise RuntimeError(f"KLayout failed to make {device} {name}")

@@ -83,3 +83,9 @@ def test_a_missing_corner_or_a_garbled_sample_fails(tmp_path):
     write_samples(tmp_path / "c", "fast", [2.74, 2.75], text="vrise_v = 2.84\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_samples(tmp_path / "c")
+
+
+def test_drawn_leaves_are_those_that_make_layout_draws():
+    makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    drawn = next(line.split(":=")[1].split() for line in makefile.splitlines() if line.startswith("DRAWN "))
+    assert list(datasheet.DRAWN) == drawn

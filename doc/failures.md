@@ -262,6 +262,22 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   gave the same ratios to seven digits extracted and schematic. A one-off rc extraction
   (outside CI, not kept) moved ratio_fall by +0.009% (about -0.25 mV on vfall) and the
   switch's share of its segment from 0.160% to 0.188%, from the wires to and from the switch.
+- **Magic's extracted rail_div made every whole-monitor run 70% longer.** Magic extracts each
+  rhigh unit's poly body as a conductor of its own, joined to no device: 349 floating nets
+  with 1,743 coupling capacitors, 82% of the block's 1.71 pF. One ramp run at tt (5 us, 27 C,
+  3.3 V; scratch copies of its deck, outside CI) took 170 s on Magic's netlist and 125 s on
+  the same with KLU, the two run side by side; alone, 134 s with the bodies' mutual couplings
+  turned to ground (figures unchanged). With the string as a schematic and the other leaves
+  extracted it had taken 92 s. The kit's r3_cmc model already carries each body's capacitance
+  to the substrate, so the monitor's configuration now simulates a netlist whose floating
+  bodies are folded onto their own units' ends, all of Magic's capacitance kept
+  (layout/bodies.py): 111 s alone, vfall 1.4 mV lower and the hysteresis 2.8 mV wider than on
+  Magic's own netlist in that run, since the bodies' capacitance is then counted twice.
+- **A planted fault's drawing failed at random.** The kit's PCell library writes its
+  preprocessed modules under fixed names in the temp folder and deletes them after, so two
+  KLayout runs at once (the two layout faults of signoff/drawn.toml, built side by side) took
+  each other's files: "No such file or directory: /tmp/via_stack_code_pre.py". Each KLayout
+  run of layout/kit.py now has a temp folder of its own.
 
 ## Model (bench model)
 
