@@ -13,9 +13,6 @@ DEVICES  := nmos pmos
 DRAWN    := bg_core bg_amp bias rail_div comp mr_in
 # drawn blocks with npn13G2 units, whose extracted netlist gets selft = 0
 HBT_DRAWN := bg_core
-# drawn blocks whose extracted netlist gets its floating resistor bodies folded onto the units'
-# ends (layout/bodies.py): the string of 349 rhigh units, where they cost 70% of a run's time
-BODY_DRAWN := rail_div
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DEV    ?=
@@ -80,8 +77,7 @@ layout: tools
 	  $(PYTHON) layout/$$block.py && \
 	  $(PYTHON) layout/check.py $$block && \
 	  signoff extract signoff/drawn.toml $$block && \
-	  { case " $(HBT_DRAWN) " in *" $$block "*) $(PYTHON) layout/extracted.py $$block;; esac; } && \
-	  { case " $(BODY_DRAWN) " in *" $$block "*) $(PYTHON) layout/bodies.py $$block;; esac; } \
+	  { case " $(HBT_DRAWN) " in *" $$block "*) $(PYTHON) layout/extracted.py $$block;; esac; } \
 	  || exit 1; \
 	done
 	$(PYTHON) layout/layout_rules.py $(DRAWN:%=build/layout/%.gds)

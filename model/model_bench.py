@@ -612,7 +612,7 @@ COLUMNS = ("time", "v(src)", "v(pin)", "v(nrst)", "v(npfw)")
 
 def grid(falls):
     """A source whose corners put time points through each output's fall at falls: every 1 ns from 300 ns
-    before, every 50 ps from 30 ns before to 10 ns after.
+    before, every 50 ps from 30 ns before to 30 ns after.
 
     The model's states turn within a step that its smooth stretch before allows, so without these points
     a step can jump the start of the fall, and the pin's droop as the output crosses 0.3 V then moves by up
@@ -620,7 +620,7 @@ def grid(falls):
     """
     # on a 1 ps raster, so that two points that print alike are one point
     points = np.unique(np.round(np.concatenate([np.concatenate([np.arange(fall - 300e-9, fall - 30e-9, 1e-9),
-                                                                np.arange(fall - 30e-9, fall + 10e-9, 50e-12)])
+                                                                np.arange(fall - 30e-9, fall + 30e-9, 50e-12)])
                                                 for fall in falls]) / 1e-12) * 1e-12)
     words = [f"{value:.12g} 0" for value in points if value > 0]
     lines = ["vgrid grid 0 pwl(" + " ".join(words[:8])]
@@ -634,8 +634,9 @@ def fall_moments(waves):
 
 def run_model(corner, env, build, name, passes=4, falls=None):
     """The model through a deck: once to find nPFW's and nRST's falls (unless falls, from an earlier run
-    on the same rail, gives them), then with time points through them until each fall stays within 2 ns
-    of where the points were put."""
+    on the same rail, gives them), then with time points through them until each fall stays within 20 ns
+    of where the points were put, inside their 50 ps stretch (20 uV of the rail at its 1 V/ms). At tt the
+    warning's fall took two places 14.2 ns apart by turns, each where the other run's points put it."""
     if falls is None:
         simulate(corner.folder, f"{name}_find", build("", f"{name}_find.txt"), env)
         falls = fall_moments(fit.read_table(corner.folder / f"{name}_find.txt", COLUMNS))
@@ -645,7 +646,7 @@ def run_model(corner, env, build, name, passes=4, falls=None):
         now = fall_moments(waves)
         moved = max(abs(now[out] - falls[out]) for out in OUTPUTS)
         falls = now
-        if moved < 2e-9:
+        if moved < 20e-9:
             return waves
     raise BenchError(f"{name}: an output's fall still moved by {1e9 * moved:.1f} ns after {passes} passes")
 

@@ -268,16 +268,32 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   3.3 V; scratch copies of its deck, outside CI) took 170 s on Magic's netlist and 125 s on
   the same with KLU, the two run side by side; alone, 134 s with the bodies' mutual couplings
   turned to ground (figures unchanged). With the string as a schematic and the other leaves
-  extracted it had taken 92 s. The kit's r3_cmc model already carries each body's capacitance
-  to the substrate, so the monitor's configuration now simulates a netlist whose floating
-  bodies are folded onto their own units' ends, all of Magic's capacitance kept
-  (layout/bodies.py): 111 s alone, vfall 1.4 mV lower and the hysteresis 2.8 mV wider than on
-  Magic's own netlist in that run, since the bodies' capacitance is then counted twice.
+  extracted it had taken 92 s. A netlist whose floating bodies were folded onto their own
+  units' ends, all of Magic's capacitance kept (a script layout/bodies.py, since removed),
+  took 111 s alone, but it counts each body's capacitance twice, since the kit's r3_cmc model
+  already carries about as much (cax and cpx over the unit's area and perimeter, near the
+  3.6 fF that Magic puts from each body to the substrate). On it the string lagged a fast
+  fall so much that the locked drop row failed: 7.59 us against 5 us at slow, 3.6 V, in the
+  clean-clone run of ac310bd (vfall 1.4 mV lower and the hysteresis 2.8 mV wider than on
+  Magic's netlist at tt). Back on Magic's own netlist, the ramp run at tt, -40 C, after the
+  500 us ramp stopped on a step too small at 431 us in the core's HBTs, with Sparse 1.3 and
+  with KLU, with KLU and rshunt 1e12 and with KLU and gmin 1e-13; a 0.25 us step limit ran it
+  through in 150 s, against 110 s for the same run with the string as a schematic (scratch
+  copies, outside CI). With these attempts recorded, and no whole run of every bench at the
+  shorter step made yet, the monitor's configuration simulates rail_div's schematic, and
+  the drawn string is signed off on its own in signoff/drawn.toml (DRC, LVS, extraction and
+  div_ratio on Magic's netlist).
 - **A planted fault's drawing failed at random.** The kit's PCell library writes its
   preprocessed modules under fixed names in the temp folder and deletes them after, so two
   KLayout runs at once (the two layout faults of signoff/drawn.toml, built side by side) took
   each other's files: "No such file or directory: /tmp/via_stack_code_pre.py". Each KLayout
   run of layout/kit.py now has a temp folder of its own.
+- **The first clean-clone run with the four leaves extracted failed (commit ac310bd, 57 min),**
+  on the folded netlist above. Besides drop, one ramp run, tt at -40 C after the 500 us
+  ramp, stopped on a step too small at 433 us in the core's HBTs, so every row of bench ramp
+  lacked one value (KLU ran that one through on the folded netlist, 121 s, but not on
+  Magic's). Bench model failed at tt (below, Model), and with it the planted fault
+  divider_tap_model, whose row could not fail by the fault alone.
 
 ## Model (bench model)
 
@@ -304,6 +320,12 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
 - **The model bench's time points could repeat a time** where two ranges met and printed
   alike (found by reading, while the warning's points were added). The points are now on a
   1 ps grid with repeats removed.
+- **The model's warning fall took two places by turns.** With the four leaves extracted, the
+  model's run on the sense path's rail at tt put NPFW's fall 14.2 ns earlier or later by
+  turns, each where the other run's extra time points put it, so the loop that puts points
+  through each fall (at most 2 ns of movement) gave up after 4 passes (clean-clone run of
+  ac310bd), and after 8 in a scratch run. 14 ns is 14 uV of the rail at 1 V/ms; the loop now
+  stops at 20 ns, and the points' 50 ps stretch runs 30 ns either side of the fall.
 
 ## Benches in general
 
