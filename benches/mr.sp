@@ -18,8 +18,8 @@ xloadw pin 0 npfw nrst_load
 
 * NMR from a push-pull driver on the rail (a GPIO or a debounced key), 3 pF of pin load
 *   0 to 30 us     held low through the cold ramp and the bandgap's start (row mr_hold);
-*                  nRST is released by 55 us at every corner (delay from NMR at most 24.4 us in
-*                  the clean-clone run of 79075d4);
+*                  nRST is released by 55 us at every corner (delay from NMR at most 24.2 us in
+*                  the clean-clone run of 2f5a225);
 *                  the run ends 45 us after the release, past the 40 us limit of mr_delay
 *   65 us          a 50 ns low pulse (row mr_glitch)
 *   85 to 100 us   held low (rows mr_response and mr_idd), then released (row mr_delay)

@@ -246,7 +246,7 @@ below; the modes' findings (U1, U4) come with the modes.
      - rows vfall_3s, vfall_sigma, vfall_tight_3s
      - vfall_3s met at every corner (2.680 to 2.804 V, the low end at fast); vfall_sigma
        missed, 17.3 mV at tt, open in signoff/pending with three attempts; vfall_tight_3s
-       (stretch) missed (run of 44ecf6e). With the two modes (run of d8ae560): vfall_3s 2.682
+       (stretch) missed (run of 44ecf6e). With the two modes (run of 2f5a225): vfall_3s 2.682
        to 2.804 V, vfall_sigma 17.0 mV, still open
    * - V3
      - Ten tools of four views stood together in scripts/.
@@ -271,7 +271,7 @@ below; the modes' findings (U1, U4) come with the modes.
        drop 1.73 us, vbg_span 6.4 mV (slow); idd 14.66 uA at tt, so idd_low holds with
        0.34 uA to spare, and the next comparator's current has to be found elsewhere
        (run of 44ecf6e). With the second comparator, the 7 MOhm string and half-current
-       second stages: idd 14.65 uA (run of d8ae560)
+       second stages: idd 14.65 uA (run of 2f5a225)
    * - U3
      - More Q1 units with Q2 kept at 64 shrink ln N and widen the spread.
      - medium
@@ -359,7 +359,7 @@ before the modes were built; their status is that of the run named in each.
        1 mV and the warning 0.3 mV from their targets, 2.75 and 2.89 V (ip/rail_div.py, for
        comparators that trip at 1.0435 V), the warning tap 7 units below the reset tap.
      - rows pfw_lead, pfw_lead_mc, vpfw_rise, vpfw_rise_mc, pfw_hyst, npfw_low, vpfw
-     - met (clean-clone run of d8ae560): pfw_lead 141.3 to 142.1 mV over every corner,
+     - met (clean-clone run of 2f5a225): pfw_lead 141.3 to 142.1 mV over every corner,
        temperature and ramp, and 130.1 to 155.1 mV over the 90 samples; vpfw_rise at most
        2.934 V, and 2.943 V over the samples; pfw_hyst 16.4 to 21.1 mV; vpfw (stretch) 2.876
        to 2.914 V, met on the corners, though the samples' vpfw spans 2.845 to 2.925 V
@@ -372,6 +372,6 @@ before the modes were built; their status is that of the run named in each.
        it up after with a 0.46 uA long-channel keeper; every whole-monitor bench leaves NMR
        open into 3 pF, so the locked delay rows see it.
      - rows delay (locked), mrin_open, mrin_open_hold, mr_idd
-     - met (clean-clone run of d8ae560): delay 16.3 to 31.2 us with NMR open; mr_ok is up
+     - met (clean-clone run of 2f5a225): delay 16.3 to 31.2 us with NMR open; mr_ok is up
        before the rail reaches 90% of vdd on the block's cold ramp (mrin_open 0 us) and stays
        up across bgok's rise; NMR held low adds 0.46 uA at tt (mr_idd)

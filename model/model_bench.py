@@ -634,21 +634,26 @@ def fall_moments(waves):
 
 def run_model(corner, env, build, name, passes=4, falls=None):
     """The model through a deck: once to find nPFW's and nRST's falls (unless falls, from an earlier run
-    on the same rail, gives them), then with time points through them until each fall stays within 20 ns
-    of where the points were put, inside their 50 ps stretch (20 uV of the rail at its 1 V/ms). At tt the
-    warning's fall took two places 14.2 ns apart by turns, each where the other run's points put it."""
+    on the same rail, gives them), then with time points through every place where each fall has been
+    seen, until each fall lands within 20 ns of one of them, inside its points' 50 ps stretch (20 uV of the
+    rail at its 1 V/ms). An output's fall can take two places by turns, each where the other run's points
+    put it (the warning's at tt, 14.2 ns apart, and at fast 116.8 ns); with points at both it keeps one."""
     if falls is None:
         simulate(corner.folder, f"{name}_find", build("", f"{name}_find.txt"), env)
         falls = fall_moments(fit.read_table(corner.folder / f"{name}_find.txt", COLUMNS))
+    seen = {out: [falls[out]] for out in OUTPUTS}
     for attempt in range(passes):
-        simulate(corner.folder, name, build(grid(falls.values()), f"{name}.txt"), env)
+        simulate(corner.folder, name, build(grid([moment for out in OUTPUTS for moment in seen[out]]),
+                                            f"{name}.txt"), env)
         waves = fit.read_table(corner.folder / f"{name}.txt", COLUMNS)
         now = fall_moments(waves)
-        moved = max(abs(now[out] - falls[out]) for out in OUTPUTS)
-        falls = now
-        if moved < 20e-9:
+        off = max(min(abs(now[out] - moment) for moment in seen[out]) for out in OUTPUTS)
+        if off < 20e-9:
             return waves
-    raise BenchError(f"{name}: an output's fall still moved by {1e9 * moved:.1f} ns after {passes} passes")
+        for out in OUTPUTS:
+            seen[out].append(now[out])
+    raise BenchError(f"{name}: an output's fall still landed {1e9 * off:.1f} ns from every place its points "
+                     f"were put after {passes} passes")
 
 
 def run_model_sense(corner, env, osdi, params, times, name, falls=None):

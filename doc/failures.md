@@ -193,7 +193,8 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
 - **The 7 MOhm string slows the drop response.** Its lag took the drop row from 1.73 us to
   3.0 us at slow, 3.6 V (bench drop at slow and fast before the sign-off run), inside its
   5 us limit. The string stays at 7 MOhm for the current above.
-- **CI took 40 min 41 s with the two modes** (clean-clone run of 79075d4, against 20 min 29 s
+- **CI took 40 min 41 s with the two modes** (clean-clone run of their first cut, a commit
+  that did not land, whose bench mr ran 195 us; against 20 min 29 s
   for 44ecf6e): every whole-monitor run took 1.5 to 2 times as long (bench thresh 63 to
   105 s a run, ramp 67 to 111 s, eight at once), from about 18% more time points and 35% more
   time a point with the second comparator, mr_in and the 349-unit string. KLU cut one ramp
@@ -324,8 +325,13 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   model's run on the sense path's rail at tt put NPFW's fall 14.2 ns earlier or later by
   turns, each where the other run's extra time points put it, so the loop that puts points
   through each fall (at most 2 ns of movement) gave up after 4 passes (clean-clone run of
-  ac310bd), and after 8 in a scratch run. 14 ns is 14 uV of the rail at 1 V/ms; the loop now
-  stops at 20 ns, and the points' 50 ps stretch runs 30 ns either side of the fall.
+  ac310bd), and after 8 in a scratch run. A loop that stopped at 20 ns then failed at fast,
+  116.8 ns apart (clean-clone run of b09d090, which left model_vfall, model_vfall_range and
+  model_vpfw unmeasured there, and so the planted fault divider_tap_model uncaught). The loop
+  now puts points through every place where a fall has been seen, and stops once each fall
+  lands within 20 ns of one of them (20 uV of the rail at 1 V/ms), inside the points' 50 ps
+  stretch, which runs 30 ns either side: bench model then ran at tt, slow and fast
+  (`signoff sim ... model --corner tt,slow,fast`, outside CI).
 
 ## Benches in general
 
