@@ -247,7 +247,9 @@ below; the modes' findings (U1, U4) come with the modes.
      - vfall_3s met at every corner (2.680 to 2.804 V, the low end at fast); vfall_sigma
        missed, 17.3 mV at tt, open in signoff/pending with three attempts; vfall_tight_3s
        (stretch) missed (run of 44ecf6e). With the two modes (run of 2f5a225): vfall_3s 2.682
-       to 2.804 V, vfall_sigma 17.0 mV, still open
+       to 2.804 V, vfall_sigma 17.0 mV, still open. With bias, comp and mr_in drawn and
+       extracted (clean-clone run of b09d090), a new draw: vfall_3s 2.695 to 2.784 V,
+       vfall_sigma 12.2 mV, met, its pending row removed; vfall_tight_3s missed at fast only
    * - V3
      - Ten tools of four views stood together in scripts/.
      - low

@@ -69,8 +69,8 @@ The currents of bg_core and bg_amp are those that the benches bgtemp and ampol p
 tt in the clean-clone CI run of commit 44ecf6e (both extracted); those of bias and bg_start
 are from the clean-clone CI run of commit a563f42 (those blocks have not changed since); the
 comparator's and mr_in's are those that compdelay and mrin printed at tt in the clean-clone run
-of d8ae560; the divider's is from `signoff sim` of bench divider at tt on the sources of 79075d4
-(it has not changed since), and the timer's from `signoff sim` of bench timer at tt on commit
+of b09d090 (extracted), the divider's is what bench divider printed at tt in signoff/drawn.toml
+in that run (extracted), and the timer's from `signoff sim` of bench timer at tt on commit
 3589027 (it has not changed since). ip/tinyrailwatch.sp wires the leaves (VDD VSS NRST NMR NPFW) with
 estimated wire loads between blocks.
 
@@ -92,34 +92,39 @@ signoff/ and crossings/ hold the sign-off configurations, and tests/ the pytest 
 ## Results
 
 Every figure below comes from `signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on
-a clean clone of commit d8ae560, unless a line says otherwise; the datasheet (Documents)
-gives the same run's figures as min, typ and max. bg_core and bg_amp were simulated from
-their extracted layouts (capacitance extracted, selft = 0 kept on the npn13G2 units) in
-every row whose bench holds them, the other blocks from their schematics; the column
-"netlist" says which. The run ended SIGNOFF OPEN: 48 of 49 spec items met, vfall_sigma open
-in signoff/pending, and all three planted faults caught. "tt" is the typical corner over its
-rows' temperatures and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs passives and
-HBTs) and fast (ff, 3.6 V, 125 C, bcs), each also at -40, 27 and 125 C where the row says so.
-Every whole-monitor bench leaves NMR open into 3 pF and loads NPFW as nRST is loaded.
+a clean clone of commit b09d090, unless a line says otherwise; the datasheet (Documents)
+gives the same run's figures as min, typ and max. bg_core, bg_amp, bias, comp and mr_in were
+simulated from their extracted layouts (capacitance extracted, selft = 0 kept on the npn13G2
+units) in every row whose bench holds them, rail_div and the other blocks from their
+schematics; the column "netlist" says which. That run ended SIGNOFF FAIL: 46 of 49 spec items
+met, and the three rows of bench model (model_vfall, model_vfall_range, model_vpfw) left
+unmeasured at fast, where the model's loop that puts time points through each output's fall
+gave up, and with them the planted fault divider_tap_model uncaught. Commit 3d9c2c2 mends
+that loop, and nothing else: its model figures below are from `signoff sim
+signoff/tinyrailwatch.toml model --corner tt,slow,fast` on it (outside CI). signoff/pending is
+empty: vfall_sigma is met (below). "tt" is the typical corner over its rows' temperatures
+and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs passives and HBTs) and fast (ff,
+3.6 V, 125 C, bcs), each also at -40, 27 and 125 C where the row says so. Every
+whole-monitor bench leaves NMR open into 3 pF and loads NPFW as nRST is loaded.
 
 | row | limit | tt | all corners | netlist | status |
 |---|---|---|---|---|---|
-| vfall, falling threshold | 2.65 to 2.85 V | 2.741 to 2.752 V | 2.734 to 2.772 V | extracted leaves | met |
-| vfall_mc, 30 mismatch samples at tt | 2.65 to 2.85 V | 2.716 to 2.782 V | | extracted leaves | met |
-| hyst, hysteresis | 50 to 110 mV | 89.4 to 90.8 mV | 88.5 to 91.7 mV | extracted leaves | met |
-| vrise, rising threshold | at most 2.96 V | 2.841 V | 2.863 V | extracted leaves | met |
+| vfall, falling threshold | 2.65 to 2.85 V | 2.741 to 2.752 V | 2.733 to 2.772 V | extracted leaves | met |
+| vfall_mc, 30 mismatch samples at tt | 2.65 to 2.85 V | 2.723 to 2.774 V | | extracted leaves | met |
+| hyst, hysteresis | 50 to 110 mV | 89.0 to 91.3 mV | 88.2 to 92.3 mV | extracted leaves | met |
+| vrise, rising threshold | at most 2.96 V | 2.841 V | 2.862 V | extracted leaves | met |
 | nrst_low, nRST from a 1.2 V rail to vfall | at most 0.3 V | 43 uV | 44 uV | extracted leaves | met |
-| delay, release delay | 10 to 40 us | 20.1 to 25.0 us | 16.3 to 31.2 us | extracted leaves | met |
-| bg_start, bandgap settled after 2.6 V | at most 10 us | 6.47 us | 7.72 us (slow, 125 C, 5 us ramp) | extracted leaves | met |
-| vce, largest VCE in the core at 3.6 V | at most 1.4 V | 0.648 V | 0.744 V | extracted leaves | met |
-| drop, nRST low after a 1 us drop | at most 5 us | 1.73 to 2.18 us | 3.00 us (slow, 3.6 V) | extracted leaves | met |
+| delay, release delay | 10 to 40 us | 20.1 to 25.1 us | 16.3 to 31.4 us | extracted leaves | met |
+| bg_start, bandgap settled after 2.6 V | at most 10 us | 6.46 us | 7.73 us (slow, 125 C, 5 us ramp) | extracted leaves | met |
+| vce, largest VCE in the core at 3.6 V | at most 1.4 V | 0.647 V | 0.744 V | extracted leaves | met |
+| drop, nRST low after a 1 us drop | at most 5 us | 1.76 to 2.20 us | 3.04 us (slow, 3.6 V) | extracted leaves | met |
 | bg_pm, loop phase margin, 2.6 to 3.6 V | at least 50 deg | 57.6 deg | 56.3 deg (fast, 3.6 V) | extracted leaves | met |
 | idd, rail current at 3.3 V, 27 C | at most 30 uA | 14.65 uA | (tt only) | extracted leaves | met |
 | function_typ, six power-cycle checks | 6 | 6 | (tt only) | extracted leaves | met |
 | function, six power-cycle checks | 6 | 6 | 6 | extracted leaves | met |
-| model_vfall, model against transistors | at most 20 mV | 0.72 mV | 1.40 mV | model against extracted leaves | met |
-| vfall_tight (stretch) | 2.70 to 2.80 V | 2.741 to 2.752 V | 2.734 to 2.772 V | extracted leaves | met |
-| vfall_tight_mc (stretch) | 2.70 to 2.80 V | 2.716 to 2.782 V | | extracted leaves | met |
+| model_vfall, model against transistors | at most 20 mV | 0.52 mV | 1.33 mV (slow) | model against extracted leaves (3d9c2c2) | met |
+| vfall_tight (stretch) | 2.70 to 2.80 V | 2.741 to 2.752 V | 2.733 to 2.772 V | extracted leaves | met |
+| vfall_tight_mc (stretch) | 2.70 to 2.80 V | 2.723 to 2.774 V | | extracted leaves | met |
 | idd_low (stretch) | below 15 uA | 14.65 uA | | extracted leaves | met |
 
 "extracted leaves" means bg_core, bg_amp, bias, comp and mr_in simulated from their extracted
@@ -131,50 +136,52 @@ Rows of our own, from the design review and the block budgets:
 
 | row | limit | tt | all corners | netlist | status |
 |---|---|---|---|---|---|
-| vfall_3s, mean +- 3 sigma of 30 samples (bench thresh) | 2.65 to 2.85 V | 2.699 to 2.801 V | 2.682 to 2.804 V (fast) | extracted leaves | met |
-| vfall_sigma, sigma of the same 30 samples at tt | at most 15 mV | 17.0 mV | (tt only) | extracted leaves | missed, open in signoff/pending |
-| vfall_tight_3s (stretch) | 2.70 to 2.80 V | 2.699 to 2.801 V | 2.682 to 2.804 V | extracted leaves | missed at every corner |
-| pfw_lead, warning less vfall (bench ramp) | 100 to 200 mV | 141.4 to 141.7 mV | 141.3 to 142.1 mV | extracted leaves | met |
-| pfw_lead_mc, the same in 30 samples (bench thresh) | 100 to 200 mV | 130.6 to 155.1 mV | 130.1 to 155.1 mV | extracted leaves | met |
+| vfall_3s, mean +- 3 sigma of 30 samples (bench thresh) | 2.65 to 2.85 V | 2.710 to 2.783 V | 2.695 to 2.784 V (fast, slow) | extracted leaves | met |
+| vfall_sigma, sigma of the same 30 samples at tt | at most 15 mV | 12.2 mV | (tt only) | extracted leaves | met |
+| vfall_tight_3s (stretch) | 2.70 to 2.80 V | 2.710 to 2.783 V | 2.695 to 2.784 V | extracted leaves | missed at fast |
+| pfw_lead, warning less vfall (bench ramp) | 100 to 200 mV | 141.4 to 141.6 mV | 141.2 to 142.1 mV | extracted leaves | met |
+| pfw_lead_mc, the same in 30 samples (bench thresh) | 100 to 200 mV | 130.7 to 150.3 mV | 129.8 to 150.5 mV | extracted leaves | met |
 | vpfw_rise, rising warning threshold | at most 2.99 V | 2.911 V | 2.934 V (slow, 125 C) | extracted leaves | met |
-| vpfw_rise_mc, the same in 30 samples | at most 2.99 V | 2.940 V | 2.943 V (slow) | extracted leaves | met |
-| pfw_hyst, warning hysteresis | 10 to 50 mV | 17.9 to 19.1 mV | 16.4 to 21.1 mV | extracted leaves | met |
-| npfw_low, NPFW from a 1.2 V rail to the warning | at most 0.3 V | 44 uV | 46 uV | extracted leaves | met |
-| vpfw, falling warning threshold (stretch) | 2.86 to 2.96 V | 2.883 to 2.893 V | 2.876 to 2.914 V | extracted leaves | met |
-| mr_response, nRST low after NMR falls | at most 1 us | 0.21 us | 0.25 us (slow) | extracted leaves | met |
-| mr_delay, NMR rising to nRST released | 10 to 40 us | 19.5 to 19.9 us | 15.5 to 24.3 us | extracted leaves | met |
+| vpfw_rise_mc, the same in 30 samples | at most 2.99 V | 2.932 V | 2.936 V (slow) | extracted leaves | met |
+| pfw_hyst, warning hysteresis | 10 to 50 mV | 18.4 to 19.8 mV | 16.7 to 21.9 mV | extracted leaves | met |
+| npfw_low, NPFW from a 1.2 V rail to the warning | at most 0.3 V | 46 uV | 49 uV | extracted leaves | met |
+| vpfw, falling warning threshold (stretch) | 2.86 to 2.96 V | 2.883 to 2.893 V | 2.875 to 2.914 V | extracted leaves | met |
+| mr_response, nRST low after NMR falls | at most 1 us | 0.23 us | 0.27 us (slow) | extracted leaves | met |
+| mr_delay, NMR rising to nRST released | 10 to 40 us | 19.5 to 19.9 us | 15.5 to 24.4 us | extracted leaves | met |
 | mr_glitch, nRST edges from a 50 ns NMR pulse | 0 | 0 | 0 | extracted leaves | met |
 | mr_hold, NMR low through a cold ramp, then released | 10 to 40 us | 19.6 us | 16.1 to 24.2 us | extracted leaves | met |
 | mr_idd, rail current with NMR low over NMR high | at most 1 uA | 0.46 uA | (tt only) | extracted leaves | met |
 | mrin_glitch, mr_ok through a 50 ns pulse (block) | at least 0.9 of the rail | 0.998 | 0.998 | extracted mr_in | met |
-| mrin_resp, mr_ok low after NMR falls (block) | at most 0.5 us | 0.21 to 0.23 us | 0.28 us (slow, 125 C) | extracted mr_in | met |
+| mrin_resp, mr_ok low after NMR falls (block) | at most 0.5 us | 0.22 to 0.25 us | 0.30 us (slow, 125 C) | extracted mr_in | met |
 | mrin_idd_low, block current with NMR at 0 V | at most 1 uA | 0.35 to 0.56 uA | 0.72 uA (fast, -40 C) | extracted mr_in | met |
 | mrin_open, mrin_open_hold, mrin_idd_high, mrin_idd_open (block) | see the datasheet | met | met | extracted mr_in | met |
-| model_vpfw, model against transistors, warning | at most 20 mV | 0.55 mV | 1.27 mV | model against extracted leaves | met |
+| model_vpfw, model against transistors, warning | at most 20 mV | 0.26 mV | 1.54 mV (fast) | model against extracted leaves (3d9c2c2) | met |
 | step_hold, nRST share of the rail through 1 us steps 3.0 to 3.6 V | at least 0.9 | 0.9998 | 0.9997 | extracted leaves | met |
 | dip_delay, release delay after a short dip | 10 to 40 us | 20.2 to 20.3 us | 16.4 to 25.4 us | extracted leaves | met |
 | dip_runt, runts on nRST after short dips | 0 | 0 | 0 | extracted leaves | met |
 | dip_stuck, dip resets not released before the next dip | 0 | 0 | 0 | extracted leaves | met |
 | amp_gain, bandgap amplifier A0 | at least 80 dB | 106.8 dB | 103.9 dB | extracted amplifier, core and bias | met |
-| bias_start, bias cell start after a kick | at most 10 us | 2.6 us | 2.9 us | extracted bias | met |
+| bias_start, bias cell start after a kick | at most 10 us | 2.9 us | 3.0 us | extracted bias | met |
 | vbg_span, vbg from -40 to 125 C | at most 10 mV | 3.0 mV | 6.4 mV (slow) | extracted leaves | met |
 | bgok_dead_bias (cold, 2 ms and paused ramps) | 0 | 0 | 0 | extracted leaves | met |
-| comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.32, 0.32 us | 0.34, 0.37 us | extracted comp | met |
-| model_vfall_range, the model's own vfall | 2.65 to 2.85 V | 2.748 V | 2.738 to 2.754 V | model | met |
+| comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.39, 0.40 us | 0.40, 0.45 us | extracted comp | met |
+| model_vfall_range, the model's own vfall | 2.65 to 2.85 V | 2.747 V | 2.738 to 2.754 V | model (3d9c2c2) | met |
 | timer_glitch, delay after a 20 ns run pulse | 10 to 40 us | 19.8 us | 16.3 to 24.0 us | schematic | met |
 
-The 30 samples of bench thresh had a mean vfall of 2.7500 V and a sigma of 17.0 mV at tt,
-2.7554 V and 14.8 mV at slow, and 2.7429 V and 20.3 mV at fast; the warning's lead over the
-reset had a sigma of 6.8 to 7.3 mV about a mean of 141.6 to 142.0 mV, and the rising warning
-threshold's highest sample was 2.943 V (slow); all read from the run's sample folders.
-vfall_sigma stays open with its three attempts (Design failures, Threshold spread over
-mismatch): the sigma of 30 fixed-seed samples moves by about 13% with the draw alone, and the
-same core before the modes gave 17.3 mV on the gating seed and 14.8 mV on `--seed 2`
-(`signoff sim ... thresh --corner tt --samples 30`, commit ab64ea0, outside CI). The same
-seeds on the schematic blocks of ab64ea0 gave 11.2 mV, with bg_core alone extracted 12.7 mV
-and with bg_amp alone extracted 13.6 mV (scratch configurations, outside CI).
-vfall_tight_3s is missed at every corner (at tt 2.699 V against 2.70 V); vfall_tight_mc is
-met, all 30 samples within 2.716 to 2.782 V.
+The 30 samples of bench thresh had a mean vfall of 2.7467 V and a sigma of 12.2 mV at tt,
+2.7524 V and 10.6 mV at slow, and 2.7390 V and 14.5 mV at fast; the warning's lead over the
+reset had a sigma of 5.3 to 5.7 mV about a mean of 140.1 to 140.5 mV, and the rising warning
+threshold's highest sample was 2.936 V (slow); all read from the run's sample folders.
+vfall_sigma is met, and its row has left signoff/pending. The same circuit gave 17.0 mV in
+the clean-clone run of 2f5a225, with only bg_core and bg_amp extracted: the extracted bias,
+comparator and mr_in bring other instances (the comparator's pair and mirror as two units a
+side, the layout dummies), so every sample draws anew, and the sigma of 30 fixed-seed
+samples moves by about 13% with the draw alone; the same core before the modes gave 17.3 mV
+on the gating seed and 14.8 mV on `--seed 2` (`signoff sim ... thresh --corner tt --samples
+30`, commit ab64ea0, outside CI). The margin over 15 mV is therefore a draw's, not a
+redesign's (Design failures, Threshold spread over mismatch, has the three attempts).
+vfall_tight_3s is missed at fast (2.695 V against 2.70 V) and met at tt and slow;
+vfall_tight_mc is met, all 30 samples within 2.723 to 2.774 V.
 
 What the redesign of the core and amplifier moved, against the run of 953d818 (extracted
 core, every corner): bg_pm 52.9 to 56.3 deg at its worst (fast, 3.6 V); bg_start 6.62 to
@@ -190,9 +197,20 @@ drop 1.73 to 3.00 us at its worst (slow, 3.6 V), against 5 us. The comparator's 
 20 mV overdrive went from 0.35 to 0.37 us at its worst. bg_pm, bg_start and vbg_span moved by
 under 0.3 deg, 0.3 us and 0.1 mV.
 
+What drawing bias, comp and mr_in moved, against the clean-clone run of 2f5a225 (bg_core and
+bg_amp extracted, the rest schematic): vfall at tt, 27 C from 2.7471 to 2.7468 V, its worst
+corners from 2.734 to 2.772 V to 2.733 to 2.772 V; the 30 samples' mean at tt from 2.7500 to
+2.7467 V and their sigma from 17.0 to 12.2 mV (a new draw, above); the hysteresis at tt,
+27 C from 90.40 to 90.38 mV, over every corner from 88.5 to 91.7 mV to 88.2 to 92.3 mV; the
+comparator's delay at 20 mV overdrive from 0.34 and 0.37 us (rise, fall) to 0.40 and 0.45 us
+at their worst (fast), the extracted wiring on its first-stage output (about 7 fF); drop
+from 3.00 to 3.04 us at its worst. rail_div's drawn string is not in these runs (Layout).
+
 The planted faults, each a patch applied to a copy: the timer's discharge gate on the
 wrong net (caught by timer_glitch), the divider's reset tap eight units up the string
-(caught by model_vfall_range) and mr_ok left out of run (caught by mr_response).
+(caught by model_vfall_range) and mr_ok left out of run (caught by mr_response). In the run
+of b09d090 the first and third were caught and divider_tap_model was not, since
+model_vfall_range went unmeasured at fast even without it.
 
 The drawn leaves, in signoff/drawn.toml (kind analog), in the same run: DRC, LVS and
 extraction pass on all six, and each block's own row is met on its extracted netlist at
@@ -210,8 +228,10 @@ margin 0.06 um (Metal2 in bg_amp, rail_div and comp).
 
 The range crossings and the 30-sample mismatch runs of bench ramp at slow and fast in
 Range crossings were made on the earlier core (8/64 units, `make crossings` on commit
-c40db05 and `make mismatch` on commit a563f42) and have not been rerun on this one or with the
-two modes. mr_in's block bench ran at the six crossings on a scratch copy of
+c40db05 and `make mismatch` on commit a563f42) and have not been rerun on this one, with the
+two modes or with the drawn leaves extracted: a run of both on ac310bd, started beside its
+clean-clone CI run at the lowest priority, timed out in its first corner, and none was made
+since. doc/crossings.md is still that of c40db05 and a563f42. mr_in's block bench ran at the six crossings on a scratch copy of
 crossings/crossings.toml while it was designed (those runs were not kept); make crossings now
 lists it.
 
@@ -311,20 +331,23 @@ file is maintained by hand from here on.
 
 ### CI time
 
-The clean-clone run of d8ae560 took 49 min 8 s of wall time on this machine's 8 cores
+The clean-clone run of b09d090 took 55 min 38 s of wall time on this machine's 8 cores
 (`/usr/bin/time` around .ci/run), against CI's aim of 30 minutes: the spec rows of
-signoff/tinyrailwatch.toml 2539 s and its three planted faults 239 s, all of
-signoff/bandgap.toml (DRC, LVS, extraction, its spec items, one fault) about 60 s by the times it
-printed, and make setup, pytest and make layout the rest, about 3 min by difference. Of the
-spec rows' 19396 s of run time in the benches' folders (bench model's 107 to 132 s a corner
-aside), bench thresh's 90 mismatch runs took 9537 s and bench ramp's 54 runs 6209 s. The run of 79075d4, whose decks differed only in bench mr's timing and its rows' conditions,
-took 40 min 41 s,
-with thresh 63 to 105 s a run against 79 to 151 s here: the same decks run a quarter slower
-or faster from one run to the next on this machine. The two modes made every whole-monitor
-run slower than on 44ecf6e (20 min 29 s, thresh 33 to 59 s a run): about 18% more time
-points and 35% more time a point, with the second comparator, mr_in and the 349-unit string
-(one ramp run at tt, outside CI). CI stays over its aim; Design failures, Two modes in the
-whole monitor, has what was tried.
+signoff/tinyrailwatch.toml 2792 s and its three planted faults 253 s, all of
+signoff/drawn.toml (DRC, LVS and extraction of six leaves, its eight rows, two layout faults)
+about 70 s by the times it printed, and make setup, pytest and make layout (six leaves, each
+through the kit's DRC on one thread and its LVS) the rest, about 6 min by difference; two
+other make layout runs shared the machine for its first 6 minutes. Of the spec rows' 22005 s
+of run time in the benches' folders, bench thresh's 90 mismatch runs took 10564 s and bench
+ramp's 54 runs 7016 s. The run of 2f5a225 (bg_core and bg_amp extracted, four leaves fewer
+in make layout) took 49 min 1 s, thresh 9053 s and ramp 6997 s; the extracted comparator,
+bias and mr_in made bench thresh about 17% slower. The same decks run a quarter slower or
+faster from one run to the next on this machine. CI stays over its aim: the specification's
+30 samples of bench ramp at tt, the project's 90 samples of bench thresh at three corners
+and the 54 corner runs of bench ramp hold about 80% of the run time, and each whole-monitor
+run cannot be shortened further without leaving the specification's cold start and slopes
+(Design failures, Two modes in the whole monitor, has what was tried: KLU, a start from the
+operating point, looser tolerances).
 
 ## Model
 
@@ -345,7 +368,7 @@ charge and thresholds), fits the parameters (model/model_fit.py), compiles the m
 OpenVAF, then runs the model and the transistors through the falling part of the ramp bench
 and prints the falling and warning thresholds of both and their differences (rows
 model_vfall and model_vpfw). Benches share no results, so it simulates all of that on each
-run (107 to 132 s a corner in the clean-clone run of d8ae560). On the earlier core the model's own terms
+run (up to 152 s a corner in the clean-clone run of b09d090). On the earlier core the model's own terms
 for the 8.8 mV between vfall and 2.752 V at tt came from these block runs and differed from
 the waveform reading above: 4.2 mV of pin droop, 3.3 mV of comparator trip (almost all delay on the 1 V/ms fall), 0.07 mV of tap lag and
 about 0.2 mV of vbg at a 2.75 V rail (block runs of the model bench at tt, on the sources
@@ -358,28 +381,29 @@ feed (10 ohm, 1 nH, 20 pF at the pin) and the nRST load (four sg13_hv inverters 
 200 fF). Whole-monitor decks write their waveforms with wrdata, and benches/measure.py
 turns them into figures, printing nothing for an event that did not happen.
 
-Times a run are from the clean-clone run of d8ae560 (from each run folder's file times,
+Times a run are from the clean-clone run of b09d090 (from each run folder's file times,
 eight runs at once on eight cores), over all its corners and samples.
 
 | bench | what it runs | time a run |
 |---|---|---|
-| ramp | cold ramp (5 or 500 us), slow fall and rise through the thresholds and the warning | 85 to 138 s |
-| thresh | settled monitor (5 us ramp, 50 us hold), then only ramp's slow fall and rise through 2.55 to 3.0 V; the mismatch rows | 79 to 151 s |
-| drop | release, then a 1 us drop to 2.5 V; also the core current's deepest dip | 57 to 82 s |
-| cycle | the power cycle with six checkpoints | 149 to 160 s |
+| ramp | cold ramp (5 or 500 us), slow fall and rise through the thresholds and the warning | 102 to 162 s |
+| thresh | settled monitor (5 us ramp, 50 us hold), then only ramp's slow fall and rise through 2.55 to 3.0 V; the mismatch rows | 98 to 146 s |
+| drop | release, then a 1 us drop to 2.5 V; also the core current's deepest dip | 59 to 90 s |
+| cycle | the power cycle with six checkpoints | 154 to 177 s |
 | idd | rail current over the last 20 us of 200 us | 57 s |
-| step | 1 us steps between 3.0 and 3.6 V after release | 53 to 63 s |
-| dip | five dips to 2.6 V, 0.2 to 5 us wide | 131 to 171 s |
-| bgloop | loop gain by a two-injection probe at the amplifier output, four rails | 9 to 25 s |
-| bgstart | bandgap start-up from the zero state; 2 ms and paused ramps | 23 to 33 s |
-| bgtemp | vbg and leg currents from -40 to 125 C | 21 to 25 s |
-| ampol | amplifier open loop at the loop's operating point | 9 to 15 s |
+| step | 1 us steps between 3.0 and 3.6 V after release | 63 to 78 s |
+| dip | five dips to 2.6 V, 0.2 to 5 us wide | 151 to 195 s |
+| bgloop | loop gain by a two-injection probe at the amplifier output, four rails | 13 to 28 s |
+| bgstart | bandgap start-up from the zero state; 2 ms and paused ramps | 30 to 42 s |
+| bgtemp | vbg and leg currents from -40 to 125 C | 24 to 29 s |
+| ampol | amplifier open loop at the loop's operating point | 11 to 21 s |
 | biascell | bias cell start and unit currents | below 1 s |
-| compdelay | comparator delay at 20 mV overdrive, offset | 9 to 11 s |
-| timer | release delay at 2.83 to 3.6 V, 20 ns glitch, nRST edges | 53 to 56 s |
-| divider | both tap ratios in each switch state, string current, switch resistance (no row; make crossings) | 1 s |
-| mr | NMR held low through the cold ramp, a 50 ns pulse, a press and its release; the monitor's current with NMR high and low | 75 to 119 s |
+| compdelay | comparator delay at 20 mV overdrive, offset | 11 to 12 s |
+| timer | release delay at 2.83 to 3.6 V, 20 ns glitch, nRST edges | 59 to 68 s |
+| divider | both tap ratios in each switch state, string current, switch resistance (row div_ratio in signoff/drawn.toml) | 1 s |
+| mr | NMR held low through the cold ramp, a 50 ns pulse, a press and its release; the monitor's current with NMR high and low | 90 to 134 s |
 | mrin | mr_in alone: open NMR on a cold ramp, 50 ns and 2 us pulses, current held low, high and open | 3 to 5 s |
+| model | the model's fit from block runs and its runs against the transistors (a command bench) | up to 152 s (it stopped at 56 s at fast) |
 
 ## Documents
 

@@ -89,7 +89,10 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   30 samples hold a sigma to about 13%, and the two figures differ by more than that.
   vfall_3s is met at all three corners (2.680 V is the lowest mean - 3 sigma, at fast). The
   row stays open in signoff/pending after the three attempts above; the amplifier (9.1 mV)
-  and the core's legs (6.0 mV) are the next levers.
+  and the core's legs (6.0 mV) are the next levers. With bias, comp and mr_in drawn and
+  extracted, whose instances give every sample a new draw, the row is met: 12.2 mV at tt in
+  the clean-clone run of b09d090 (17.0 mV in that of 2f5a225). No design change made that:
+  the margin is a draw's, within the 13% that 30 samples hold a sigma to.
 - **A comparator pair and mirror four times larger kicked vbg out of its 1% window.** Its
   input capacitance coupled 11 mV into vbg as good switched, and bg_settle_us on the 500 us
   ramp at tt became 38 us. The comparator keeps its size (its share is 3.6 mV).
