@@ -230,8 +230,9 @@ The range crossings and the 30-sample mismatch runs of bench ramp at slow and fa
 Range crossings were made on the earlier core (8/64 units, `make crossings` on commit
 c40db05 and `make mismatch` on commit a563f42) and have not been rerun on this one, with the
 two modes or with the drawn leaves extracted: a run of both on ac310bd, started beside its
-clean-clone CI run at the lowest priority, timed out in its first corner, and none was made
-since. doc/crossings.md is still that of c40db05 and a563f42. mr_in's block bench ran at the six crossings on a scratch copy of
+clean-clone CI run at the lowest priority, timed out in its first corner, and one on b09d090
+was stopped unfinished to leave the machine to the clean-clone run of 4c0e35a. doc/crossings.md
+is still that of c40db05 and a563f42. mr_in's block bench ran at the six crossings on a scratch copy of
 crossings/crossings.toml while it was designed (those runs were not kept); make crossings now
 lists it.
 
@@ -413,7 +414,13 @@ All in doc/:
   its status.
 - Design failures: each design failure met, with its cause and fix.
 - Datasheet: pins, operating conditions, the electrical characteristics over the corners
-  with their limits and sources, the model's records and the main curves.
+  with their limits and sources, the model's records and the main curves. It has not been
+  remade since the four leaves were drawn: its figures are from the clean-clone run of the
+  two modes' first hand-in (commit d8ae560, which did not land; the run of 2f5a225 printed
+  the same figures to every digit that the README gives), with bg_core and bg_amp extracted,
+  and its layout section shows those two. doc/datasheet.py now lists all six drawn leaves;
+  make datasheet needs a sign-off run on HEAD's sources and the model's records, which this
+  work did not make.
 - Range crossings: every run at the crossings of the specification's ranges, and the
   mismatch runs at slow and fast, with their commands.
 - The six layout pictures named under Layout.
