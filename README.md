@@ -69,7 +69,7 @@ The currents of bg_core and bg_amp are those that the benches bgtemp and ampol p
 tt in the clean-clone CI run of commit 44ecf6e (both extracted); those of bias and bg_start
 are from the clean-clone CI run of commit a563f42 (those blocks have not changed since); the
 comparator's and mr_in's are those that compdelay and mrin printed at tt in the clean-clone run
-of b09d090 (extracted), the divider's is what bench divider printed at tt in signoff/drawn.toml
+of 4c0e35a (extracted), the divider's is what bench divider printed at tt in signoff/drawn.toml
 in that run (extracted), and the timer's from `signoff sim` of bench timer at tt on commit
 3589027 (it has not changed since). ip/tinyrailwatch.sp wires the leaves (VDD VSS NRST NMR NPFW) with
 estimated wire loads between blocks.
@@ -92,17 +92,15 @@ signoff/ and crossings/ hold the sign-off configurations, and tests/ the pytest 
 ## Results
 
 Every figure below comes from `signoff run signoff/tinyrailwatch.toml` as .ci/run ran it on
-a clean clone of commit b09d090, unless a line says otherwise; the datasheet (Documents)
-gives the same run's figures as min, typ and max. bg_core, bg_amp, bias, comp and mr_in were
-simulated from their extracted layouts (capacitance extracted, selft = 0 kept on the npn13G2
-units) in every row whose bench holds them, rail_div and the other blocks from their
-schematics; the column "netlist" says which. That run ended SIGNOFF FAIL: 46 of 49 spec items
-met, and the three rows of bench model (model_vfall, model_vfall_range, model_vpfw) left
-unmeasured at fast, where the model's loop that puts time points through each output's fall
-gave up, and with them the planted fault divider_tap_model uncaught. Commit 3d9c2c2 mends
-that loop, and nothing else: its model figures below are from `signoff sim
-signoff/tinyrailwatch.toml model --corner tt,slow,fast` on it (outside CI). signoff/pending is
-empty: vfall_sigma is met (below). "tt" is the typical corner over its rows' temperatures
+a clean clone of commit 4c0e35a, unless a line says otherwise; the datasheet (Documents) is
+older. bg_core, bg_amp, bias, comp and mr_in were simulated from their extracted layouts
+(capacitance extracted, selft = 0 kept on the npn13G2 units) in every row whose bench holds
+them, rail_div and the other blocks from their schematics; the column "netlist" says which.
+The run ended SIGNOFF PASS: 49 of 49 spec items met and all three planted faults caught, with
+signoff/pending empty. The run before it, of b09d090, printed the same figures in every row
+but the three of bench model, which it left unmeasured at fast (its loop that puts time points
+through each output's fall gave up; 3d9c2c2 mends it, Design failures, Model), and so it
+ended SIGNOFF FAIL with the planted fault divider_tap_model uncaught. "tt" is the typical corner over its rows' temperatures
 and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs passives and HBTs) and fast (ff,
 3.6 V, 125 C, bcs), each also at -40, 27 and 125 C where the row says so. Every
 whole-monitor bench leaves NMR open into 3 pF and loads NPFW as nRST is loaded.
@@ -122,7 +120,7 @@ whole-monitor bench leaves NMR open into 3 pF and loads NPFW as nRST is loaded.
 | idd, rail current at 3.3 V, 27 C | at most 30 uA | 14.65 uA | (tt only) | extracted leaves | met |
 | function_typ, six power-cycle checks | 6 | 6 | (tt only) | extracted leaves | met |
 | function, six power-cycle checks | 6 | 6 | 6 | extracted leaves | met |
-| model_vfall, model against transistors | at most 20 mV | 0.52 mV | 1.33 mV (slow) | model against extracted leaves (3d9c2c2) | met |
+| model_vfall, model against transistors | at most 20 mV | 0.52 mV | 1.33 mV (slow) | model against extracted leaves | met |
 | vfall_tight (stretch) | 2.70 to 2.80 V | 2.741 to 2.752 V | 2.733 to 2.772 V | extracted leaves | met |
 | vfall_tight_mc (stretch) | 2.70 to 2.80 V | 2.723 to 2.774 V | | extracted leaves | met |
 | idd_low (stretch) | below 15 uA | 14.65 uA | | extracted leaves | met |
@@ -155,7 +153,7 @@ Rows of our own, from the design review and the block budgets:
 | mrin_resp, mr_ok low after NMR falls (block) | at most 0.5 us | 0.22 to 0.25 us | 0.30 us (slow, 125 C) | extracted mr_in | met |
 | mrin_idd_low, block current with NMR at 0 V | at most 1 uA | 0.35 to 0.56 uA | 0.72 uA (fast, -40 C) | extracted mr_in | met |
 | mrin_open, mrin_open_hold, mrin_idd_high, mrin_idd_open (block) | see the datasheet | met | met | extracted mr_in | met |
-| model_vpfw, model against transistors, warning | at most 20 mV | 0.26 mV | 1.54 mV (fast) | model against extracted leaves (3d9c2c2) | met |
+| model_vpfw, model against transistors, warning | at most 20 mV | 0.26 mV | 1.54 mV (fast) | model against extracted leaves | met |
 | step_hold, nRST share of the rail through 1 us steps 3.0 to 3.6 V | at least 0.9 | 0.9998 | 0.9997 | extracted leaves | met |
 | dip_delay, release delay after a short dip | 10 to 40 us | 20.2 to 20.3 us | 16.4 to 25.4 us | extracted leaves | met |
 | dip_runt, runts on nRST after short dips | 0 | 0 | 0 | extracted leaves | met |
@@ -165,7 +163,7 @@ Rows of our own, from the design review and the block budgets:
 | vbg_span, vbg from -40 to 125 C | at most 10 mV | 3.0 mV | 6.4 mV (slow) | extracted leaves | met |
 | bgok_dead_bias (cold, 2 ms and paused ramps) | 0 | 0 | 0 | extracted leaves | met |
 | comp_rise, comp_fall, 20 mV overdrive | at most 1 us | 0.39, 0.40 us | 0.40, 0.45 us | extracted comp | met |
-| model_vfall_range, the model's own vfall | 2.65 to 2.85 V | 2.747 V | 2.738 to 2.754 V | model (3d9c2c2) | met |
+| model_vfall_range, the model's own vfall | 2.65 to 2.85 V | 2.747 V | 2.738 to 2.754 V | model | met |
 | timer_glitch, delay after a 20 ns run pulse | 10 to 40 us | 19.8 us | 16.3 to 24.0 us | schematic | met |
 
 The 30 samples of bench thresh had a mean vfall of 2.7467 V and a sigma of 12.2 mV at tt,
@@ -208,8 +206,8 @@ from 3.00 to 3.04 us at its worst. rail_div's drawn string is not in these runs 
 
 The planted faults, each a patch applied to a copy: the timer's discharge gate on the
 wrong net (caught by timer_glitch), the divider's reset tap eight units up the string
-(caught by model_vfall_range) and mr_ok left out of run (caught by mr_response). In the run
-of b09d090 the first and third were caught and divider_tap_model was not, since
+(caught by model_vfall_range) and mr_ok left out of run (caught by mr_response). All three were
+caught in the run of 4c0e35a; in that of b09d090 divider_tap_model was not, since
 model_vfall_range went unmeasured at fast even without it.
 
 The drawn leaves, in signoff/drawn.toml (kind analog), in the same run: DRC, LVS and
@@ -332,21 +330,21 @@ file is maintained by hand from here on.
 
 ### CI time
 
-The clean-clone run of b09d090 took 55 min 38 s of wall time on this machine's 8 cores
+The clean-clone run of 4c0e35a took 52 min 2 s of wall time on this machine's 8 cores
 (`/usr/bin/time` around .ci/run), against CI's aim of 30 minutes: the spec rows of
-signoff/tinyrailwatch.toml 2792 s and its three planted faults 253 s, all of
+signoff/tinyrailwatch.toml 2541 s and its three planted faults 288 s, all of
 signoff/drawn.toml (DRC, LVS and extraction of six leaves, its eight rows, two layout faults)
-about 70 s by the times it printed, and make setup, pytest and make layout (six leaves, each
-through the kit's DRC on one thread and its LVS) the rest, about 6 min by difference; two
-other make layout runs shared the machine for its first 6 minutes. Of the spec rows' 22005 s
-of run time in the benches' folders, bench thresh's 90 mismatch runs took 10564 s and bench
-ramp's 54 runs 7016 s. The run of 2f5a225 (bg_core and bg_amp extracted, four leaves fewer
-in make layout) took 49 min 1 s, thresh 9053 s and ramp 6997 s; the extracted comparator,
-bias and mr_in made bench thresh about 17% slower. The same decks run a quarter slower or
-faster from one run to the next on this machine. CI stays over its aim: the specification's
-30 samples of bench ramp at tt, the project's 90 samples of bench thresh at three corners
-and the 54 corner runs of bench ramp hold about 80% of the run time, and each whole-monitor
-run cannot be shortened further without leaving the specification's cold start and slopes
+about 65 s by the times it printed, and make setup, pytest and make layout (six leaves, each
+through the kit's DRC on one thread and its LVS) the rest, about 5 min by difference. Of the
+spec rows' 19889 s of run time in the benches' folders, bench thresh's 90 mismatch runs took
+9384 s and bench ramp's 54 runs 6603 s. The run of b09d090, the same decks, took 55 min 38 s
+(thresh 10564 s, ramp 7016 s), with two other make layout runs beside it for its first 6
+minutes; that of 2f5a225 (bg_core and bg_amp extracted, four leaves fewer in make layout)
+took 49 min 1 s (thresh 9053 s, ramp 6997 s). The same decks run a quarter slower or faster
+from one run to the next on this machine. CI stays over its aim: the specification's 30
+samples of bench ramp at tt, the project's 90 samples of bench thresh at three corners and
+the 54 corner runs of bench ramp hold about 80% of the run time, and each whole-monitor run
+cannot be shortened further without leaving the specification's cold start and slopes
 (Design failures, Two modes in the whole monitor, has what was tried: KLU, a start from the
 operating point, looser tolerances).
 
@@ -369,7 +367,7 @@ charge and thresholds), fits the parameters (model/model_fit.py), compiles the m
 OpenVAF, then runs the model and the transistors through the falling part of the ramp bench
 and prints the falling and warning thresholds of both and their differences (rows
 model_vfall and model_vpfw). Benches share no results, so it simulates all of that on each
-run (up to 152 s a corner in the clean-clone run of b09d090). On the earlier core the model's own terms
+run (119 to 129 s a corner in the clean-clone run of 4c0e35a). On the earlier core the model's own terms
 for the 8.8 mV between vfall and 2.752 V at tt came from these block runs and differed from
 the waveform reading above: 4.2 mV of pin droop, 3.3 mV of comparator trip (almost all delay on the 1 V/ms fall), 0.07 mV of tap lag and
 about 0.2 mV of vbg at a 2.75 V rail (block runs of the model bench at tt, on the sources
@@ -382,29 +380,29 @@ feed (10 ohm, 1 nH, 20 pF at the pin) and the nRST load (four sg13_hv inverters 
 200 fF). Whole-monitor decks write their waveforms with wrdata, and benches/measure.py
 turns them into figures, printing nothing for an event that did not happen.
 
-Times a run are from the clean-clone run of b09d090 (from each run folder's file times,
+Times a run are from the clean-clone run of 4c0e35a (from each run folder's file times,
 eight runs at once on eight cores), over all its corners and samples.
 
 | bench | what it runs | time a run |
 |---|---|---|
-| ramp | cold ramp (5 or 500 us), slow fall and rise through the thresholds and the warning | 102 to 162 s |
-| thresh | settled monitor (5 us ramp, 50 us hold), then only ramp's slow fall and rise through 2.55 to 3.0 V; the mismatch rows | 98 to 146 s |
-| drop | release, then a 1 us drop to 2.5 V; also the core current's deepest dip | 59 to 90 s |
-| cycle | the power cycle with six checkpoints | 154 to 177 s |
-| idd | rail current over the last 20 us of 200 us | 57 s |
-| step | 1 us steps between 3.0 and 3.6 V after release | 63 to 78 s |
-| dip | five dips to 2.6 V, 0.2 to 5 us wide | 151 to 195 s |
-| bgloop | loop gain by a two-injection probe at the amplifier output, four rails | 13 to 28 s |
-| bgstart | bandgap start-up from the zero state; 2 ms and paused ramps | 30 to 42 s |
-| bgtemp | vbg and leg currents from -40 to 125 C | 24 to 29 s |
-| ampol | amplifier open loop at the loop's operating point | 11 to 21 s |
+| ramp | cold ramp (5 or 500 us), slow fall and rise through the thresholds and the warning | 97 to 147 s |
+| thresh | settled monitor (5 us ramp, 50 us hold), then only ramp's slow fall and rise through 2.55 to 3.0 V; the mismatch rows | 83 to 124 s |
+| drop | release, then a 1 us drop to 2.5 V; also the core current's deepest dip | 54 to 78 s |
+| cycle | the power cycle with six checkpoints | 129 to 145 s |
+| idd | rail current over the last 20 us of 200 us | 52 s |
+| step | 1 us steps between 3.0 and 3.6 V after release | 53 to 71 s |
+| dip | five dips to 2.6 V, 0.2 to 5 us wide | 137 to 168 s |
+| bgloop | loop gain by a two-injection probe at the amplifier output, four rails | 11 to 23 s |
+| bgstart | bandgap start-up from the zero state; 2 ms and paused ramps | 30 to 41 s |
+| bgtemp | vbg and leg currents from -40 to 125 C | 21 to 26 s |
+| ampol | amplifier open loop at the loop's operating point | 10 to 16 s |
 | biascell | bias cell start and unit currents | below 1 s |
-| compdelay | comparator delay at 20 mV overdrive, offset | 11 to 12 s |
-| timer | release delay at 2.83 to 3.6 V, 20 ns glitch, nRST edges | 59 to 68 s |
+| compdelay | comparator delay at 20 mV overdrive, offset | 10 to 11 s |
+| timer | release delay at 2.83 to 3.6 V, 20 ns glitch, nRST edges | 51 to 55 s |
 | divider | both tap ratios in each switch state, string current, switch resistance (row div_ratio in signoff/drawn.toml) | 1 s |
-| mr | NMR held low through the cold ramp, a 50 ns pulse, a press and its release; the monitor's current with NMR high and low | 90 to 134 s |
-| mrin | mr_in alone: open NMR on a cold ramp, 50 ns and 2 us pulses, current held low, high and open | 3 to 5 s |
-| model | the model's fit from block runs and its runs against the transistors (a command bench) | up to 152 s (it stopped at 56 s at fast) |
+| mr | NMR held low through the cold ramp, a 50 ns pulse, a press and its release; the monitor's current with NMR high and low | 87 to 107 s |
+| mrin | mr_in alone: open NMR on a cold ramp, 50 ns and 2 us pulses, current held low, high and open | 3 to 4 s |
+| model | the model's fit from block runs and its runs against the transistors (a command bench) | 119 to 129 s |
 
 ## Documents
 
