@@ -24,10 +24,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings_doc import make_variable  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
-# the drawn leaves, as make layout draws them
-DRAWN = ("bg_core", "bg_amp", "bias", "rail_div", "comp", "mr_in")
 CONFIG = ROOT / "signoff" / "tinyrailwatch.toml"
 CORNERS = ("tt", "slow", "fast")
 DPI = 80
@@ -453,7 +454,7 @@ def main(arguments):
         extracted = extracted_benches(run)
         sweeps = read_sweeps(Path(args.sweeps))
         out = document(commit, values, extracted, sweeps)
-        sizes = {block: block_size(block) for block in DRAWN}
+        sizes = {block: block_size(block) for block in make_variable("DRAWN")}
         plots = [
             (plot_vbg(run), "vbg against temperature at the three corners (bench bgtemp)."),
             (plot_thresholds(values, sweeps), "Falling and rising thresholds against temperature: "
@@ -479,9 +480,9 @@ def main(arguments):
     for number, (path, caption) in enumerate(plots, 1):
         out += [f"![Figure {number}]({path.name})", "", f"Figure {number}. {caption}", ""]
     out += ["## Layout", "",
-            "The six drawn leaves, from the kit's own cells, DRC clean and LVS matched in the same",
-            "make check: " + ", ".join(f"{block} ({sizes[block]})" for block in DRAWN) + ".", ""]
-    for block in DRAWN:
+            "The drawn leaves, from the kit's own cells, DRC clean and LVS matched in the same",
+            "make check: " + ", ".join(f"{block} ({size})" for block, size in sizes.items()) + ".", ""]
+    for block in sizes:
         out += [f"![{block} layout]({block}_layout.png)", ""]
     (DOC / "datasheet.md").write_text("\n".join(out).rstrip() + "\n")
     print(f"{DOC / 'datasheet.md'}: from the run of {commit}, {len(plots)} plots")

@@ -35,35 +35,20 @@ def with_selft(line):
     return line.rstrip() + " selft=0"
 
 
-def read_netlist(block, tool):
-    """The logical lines of build/extracted/BLOCK.spice, or None, with the reason printed
-    as tool's, when it cannot be read or holds no .subckt line."""
-    source = FOLDER / f"{block}.spice"
-    try:
-        lines = join_lines(source.read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        print(f"{tool}: cannot read {source}: {error}", file=sys.stderr)
-        return None
-    if not any(line.lower().startswith(".subckt") for line in lines):
-        print(f"{tool}: {source} has no .subckt line", file=sys.stderr)
-        return None
-    return lines
-
-
-def write_netlist(block, suffix, what, lines):
-    """Write build/extracted/BLOCK.SUFFIX.spice, headed by what was done to BLOCK.spice."""
-    target = FOLDER / f"{block}.{suffix}.spice"
-    target.write_text(f"* {block}: {block}.spice {what}\n" + "\n".join(lines) + "\n")
-    return target
-
-
 def main(arguments):
     if len(arguments) != 1:
         print("usage: python3 layout/extracted.py BLOCK", file=sys.stderr)
         return 2
     block = arguments[0]
-    lines = read_netlist(block, "extracted.py")
-    if lines is None:
+    source = FOLDER / f"{block}.spice"
+    try:
+        text = source.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"extracted.py: cannot read {source}: {error}", file=sys.stderr)
+        return 1
+    lines = join_lines(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        print(f"extracted.py: {source} has no .subckt line", file=sys.stderr)
         return 1
     count = 0
     output = []
@@ -79,10 +64,11 @@ def main(arguments):
             count += 1
         output.append(line)
     if count == 0:
-        print(f"extracted.py: no npn13G2 in {block}.spice", file=sys.stderr)
+        print(f"extracted.py: no npn13G2 in {source}", file=sys.stderr)
         return 1
-    target = write_netlist(block, "selft0", "with selft=0 on every npn13G2, written by layout/extracted.py",
-                           output)
+    target = FOLDER / f"{block}.selft0.spice"
+    target.write_text(f"* {block}: {source.name} with selft=0 on every npn13G2, "
+                      "written by layout/extracted.py\n" + "\n".join(output) + "\n")
     print(f"{target}: selft=0 on {count} npn13G2")
     return 0
 

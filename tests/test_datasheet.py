@@ -85,7 +85,6 @@ def test_a_missing_corner_or_a_garbled_sample_fails(tmp_path):
         datasheet.read_samples(tmp_path / "c")
 
 
-def test_drawn_leaves_are_those_that_make_layout_draws():
-    makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
-    drawn = next(line.split(":=")[1].split() for line in makefile.splitlines() if line.startswith("DRAWN "))
-    assert list(datasheet.DRAWN) == drawn
+def test_the_layout_section_takes_the_drawn_leaves_from_the_makefile():
+    drawn = datasheet.make_variable("DRAWN")
+    assert {"bg_core", "bg_amp"} <= set(drawn) and len(drawn) == len(set(drawn))
