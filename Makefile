@@ -7,12 +7,14 @@ PYTHON   ?= python3
 
 # the project's Python packages live in a venv of the checkout once make setup has run
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-BENCHES  := ramp thresh mr drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer mrin model
+BENCHES  := ramp thresh mr brownout drop bgloop idd cycle step dip bgtemp bgstart biascell ampol divider compdelay timer mrin model
 CORNERS  := tt slow fast
 DEVICES  := nmos pmos
 DRAWN    := bg_core bg_amp bias rail_div comp mr_in
 # drawn blocks with npn13G2 units, whose extracted netlist gets selft = 0
 HBT_DRAWN := bg_core
+# drawn blocks of rhigh units, whose extracted netlist loses Magic's floating body nets
+RHIGH_DRAWN := rail_div
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DEV    ?=
@@ -64,7 +66,8 @@ signoff:
 check: test layout signoff
 
 # drawn blocks: GDS from the gdstk script, the kit's DRC and LVS, extraction with
-# selft = 0 kept on the HBTs, then our own LU.b and wide-metal spacing measure
+# selft = 0 kept on the HBTs and rhigh bodies removed, then our own LU.b and wide-metal
+# spacing measure
 tools:
 	@command -v signoff >/dev/null || { echo "make layout: the signoff command is not installed" >&2; exit 2; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make layout: no ihp-sg13g2 kit under PDK_ROOT='$(PDK_ROOT)'" >&2; exit 2; }
@@ -77,7 +80,8 @@ layout: tools
 	  $(PYTHON) layout/$$block.py && \
 	  $(PYTHON) layout/check.py $$block && \
 	  signoff extract signoff/drawn.toml $$block && \
-	  { case " $(HBT_DRAWN) " in *" $$block "*) $(PYTHON) layout/extracted.py $$block;; esac; } \
+	  { case " $(HBT_DRAWN) " in *" $$block "*) $(PYTHON) layout/extracted.py $$block;; esac; } && \
+	  { case " $(RHIGH_DRAWN) " in *" $$block "*) $(PYTHON) layout/extracted.py --no-bodies $$block;; esac; } \
 	  || exit 1; \
 	done
 	$(PYTHON) layout/layout_rules.py $(DRAWN:%=build/layout/%.gds)

@@ -73,6 +73,12 @@ let dead = (high gt 0)*(vib#branch lt 0.5*iref)
 let bgok_dead_bias = vecmax(dead)
 let istart_ua = vistart#branch[length(vistart#branch)-1]*1e6
 print vbg_v bgok_dead_bias istart_ua
+* vbg's settled value for the two settle figures below: this cold ramp's vbg at the end of its
+* 100 us hold (vbg_v), read from this run's plot by name in the next two runs; none, and so no
+* settle figure, when the cold ramp's bandgap did not come up (vbg_v under 0.5 V)
+if vend gt 0.5
+  set coldplot = $curplot
+end
 
 * slow ramp, 0 -> vdd in 2 ms
 alterparam tramp=2m
@@ -87,6 +93,11 @@ let dead = (high gt 0)*(vib#branch lt 0.5*iref)
 let slow_dead_bias = vecmax(dead)
 let slow_vbg_v = v(vbg)[length(v(vbg))-1]
 print slow_dead_bias slow_vbg_v
+* deviation of the 2 ms ramp's vbg at its end from the settled value, in percent
+if $?coldplot
+  let slow_settle_pct = 100*abs(slow_vbg_v-{$coldplot}.vbg_v)/{$coldplot}.vbg_v
+  print slow_settle_pct
+end
 
 * ramp paused 100 us at 1.3 V
 alterparam tramp=500u
@@ -101,5 +112,10 @@ let dead = (high gt 0)*(vib#branch lt 0.5*iref)
 let pause_dead_bias = vecmax(dead)
 let pause_vbg_v = v(vbg)[length(v(vbg))-1]
 print pause_dead_bias pause_vbg_v
+* the same for the paused ramp
+if $?coldplot
+  let pause_settle_pct = 100*abs(pause_vbg_v-{$coldplot}.vbg_v)/{$coldplot}.vbg_v
+  print pause_settle_pct
+end
 .endc
 .end

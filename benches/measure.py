@@ -11,6 +11,22 @@ import numpy as np
 LOW = 0.3
 HIGH_SHARE = 0.9
 
+# output edges: an output is read only while the rail is at or above READ_RAIL (nrst_low's floor;
+# below it no output is defined), as high above EDGE_HIGH and low below EDGE_LOW of the rail, a
+# band about half the rail so that an edge is counted once
+READ_RAIL = 1.2
+EDGE_HIGH = 0.55
+EDGE_LOW = 0.45
+
+# brown-outs: the rail level that starts and ends the response window, how long the window is,
+# the rail that counts as back (the locked vrise limit), a dip deep enough to be a dropout, and
+# the figure printed for a response or release that did not happen, or came too late to judge
+BROWN_LEVEL = 2.5
+BROWN_WINDOW = 5e-6
+BROWN_BACK = 2.96
+DROPOUT = 0.5
+MISS_US = 1000.0
+
 
 class MeasureError(Exception):
     """The waveform file is missing, garbled or lacks a phase that the bench defines."""
@@ -135,13 +151,43 @@ def warnings(time, rail, npfw, phase, vfall):
                   ("pfw_lead_mv", lead)]), vpfw_rise
 
 
+def edges(time, rail, output, start=-math.inf, stop=math.inf, state=None):
+    """Rises and falls of an output between start and stop, read while the rail is at or above READ_RAIL.
+
+    The output is high once above EDGE_HIGH of the rail and low once below EDGE_LOW; 'state' is its
+    state before the first sample read (True for high), else that sample's side of half the rail.
+    A dip of the rail under READ_RAIL is read across: high before it and low after it is one fall.
+    """
+    read = (time >= start) & (time <= stop) & (rail >= READ_RAIL)
+    share = output[read] / rail[read]
+    rises = falls = 0
+    for value in share:
+        if state is None:
+            state = bool(value > 0.5)
+        elif state and value < EDGE_LOW:
+            state, falls = False, falls + 1
+        elif not state and value > EDGE_HIGH:
+            state, rises = True, rises + 1
+    return rises, falls
+
+
 def thresh(waves):
+    """Thresholds of the slow window, and the wrong edges of each output over the whole run.
+
+    From the cold start each output must rise once, then fall once and rise once in the slow window;
+    nrst_edges and npfw_edges count the edges missing or extra against that (0 when exactly right),
+    from a low output at 0 V.
+    """
     time, source, rail, nrst, good, npfw = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(x1.good)", "v(npfw)")
     phase = phases(time, source)
     if phase["rises"] is None:
         raise MeasureError("the rail source never rises after the fall")
     figures, vfall, _, _ = thresholds(time, rail, nrst, good, phase)
-    return figures + warnings(time, rail, npfw, phase, vfall)[0]
+    figures += warnings(time, rail, npfw, phase, vfall)[0]
+    for name, output in (("nrst_edges", nrst), ("npfw_edges", npfw)):
+        rises, falls = edges(time, rail, output, state=False)
+        figures.append((name, abs(rises - 2) + abs(falls - 1)))
+    return figures
 
 
 def ramp(waves):
@@ -349,7 +395,135 @@ def mr(waves):
     return figures
 
 
-BENCHES = {"ramp": ramp, "thresh": thresh, "drop": drop, "idd": idd, "cycle": cycle, "step": step, "dip": dip, "mr": mr}
+def last_before(time, moment):
+    """The sample before the one at moment: where a source that has just left a level last sat on it."""
+    index = int(np.searchsorted(time, moment))
+    return float(time[max(index - 1, 0)])
+
+
+def dips(time, source):
+    """Each fall of the source from its top after the cold ramp: when it leaves the top, reaches its
+    bottom, starts back and is back at the top, and when the next fall starts (or the run ends).
+
+    The source's corners are time points of the simulation, so each of these moments is a sample.
+    """
+    top = float(source.max())
+    found, start = [], first_time(time, source >= top - 1e-3)
+    while start is not None:
+        below = first_time(time, source < top - 1e-3, start)
+        if below is None:
+            break
+        leaves = last_before(time, below)
+        back = first_time(time, source >= top - 1e-3, below)
+        if back is None:
+            raise MeasureError("the rail source ends inside a dip")
+        bottom = float(source[(time >= leaves) & (time <= back)].min())
+        bottomed = first_time(time, source <= bottom + 1e-3, leaves)
+        above = first_time(time, source > bottom + 1e-3, bottomed)
+        rises = last_before(time, above) if above is not None and above <= back else None
+        found.append({"leaves": leaves, "bottom": bottom, "bottomed": bottomed, "rises": rises, "back": back})
+        start = back
+    for dip, following in zip(found, found[1:] + [None]):
+        dip["next"] = following["leaves"] if following is not None else float(time[-1])
+    return found
+
+
+def brown_window(time, rail, dip):
+    """The response window of a dip: from the rail passing BROWN_LEVEL downward to its climbing back
+    through it, or, for a dip whose rail stays above BROWN_LEVEL, from the source reaching its bottom
+    to its start back. None where a crossing is missing."""
+    if float(rail[(time >= dip["leaves"]) & (time <= dip["back"])].min()) >= BROWN_LEVEL:
+        return dip["bottomed"], dip["rises"]
+    down = crossing(time, rail, BROWN_LEVEL, "down", dip["leaves"], dip["back"])
+    up = crossing(time, rail, BROWN_LEVEL, "up", down, dip["next"]) if down is not None else None
+    return down, up
+
+
+def brown_response(time, rail, output, dip):
+    """Response of an output to a dip, in us from the start of its window (brown_window) to the output
+    below 0.3 V, 0 if it is already low then, with the moment it went low (None if it did not).
+
+    The response is MISS_US unless the output is low within BROWN_WINDOW of the window's start and
+    before its end: a reset that comes only after the rail climbs back has missed (review X1). An
+    output that was not released before the fall has no response to judge, and misses too.
+    """
+    before = value_at(time, output, dip["leaves"])
+    if before is None or before <= HIGH_SHARE * value_at(time, rail, dip["leaves"]):
+        return MISS_US, None
+    down, up = brown_window(time, rail, dip)
+    low = crossing(time, output, LOW, "down", dip["leaves"], dip["next"])
+    if down is None or up is None or low is None or low > min(down + BROWN_WINDOW, up):
+        return MISS_US, low
+    return 1e6 * max(0.0, low - down), low
+
+
+def brown_release(time, rail, output, dip):
+    """Time from the rail passing BROWN_BACK upward on the return to the output's first rise through
+    half the rail, 0 if it is already above half the rail then, or MISS_US if it does not rise before
+    the next fall (or the end)."""
+    back = crossing(time, rail, BROWN_BACK, "up", dip["rises"], dip["next"])
+    if back is None:
+        raise MeasureError(f"the rail does not climb back through {BROWN_BACK} V after the dip at "
+                           f"{1e6 * dip['leaves']:.1f} us")
+    if value_at(time, output, back) > 0.5 * value_at(time, rail, back):
+        return 0.0
+    released = crossing(time, output - 0.5 * rail, 0.0, "up", back, dip["next"])
+    return MISS_US if released is None else 1e6 * (released - back)
+
+
+def brownout(waves):
+    """Brown-outs: 1 us falls from the released rail to several depths, each returned to the top and
+    released before the next fall (benches/brownout.sp).
+
+    brown_resp_us, brown_pfw_us  the worst response of nRST and of NPFW over the dips but the
+        dropout (brown_response); MISS_US when any dip misses, so that the row fails
+    brown_delay_us  the release of nRST after each return, the dropout's too, one value a return
+        (brown_release): 0 for an nRST that is already high as the rail passes BROWN_BACK, MISS_US
+        for one not released before the next fall
+    nrst_edges_brown, npfw_edges_brown  edges missing or extra over all dips: from the fall of the
+        source to the next fall (or the end) each output must fall once and rise once
+    A dip whose rail goes under DROPOUT is a dropout. Each dip's readings go to the error stream: the
+    outputs' lows from the start of the response window, their edges, the release, and where the
+    waves hold them the lowest bgok and good over the fall and the hold (before the source starts back).
+    """
+    time, source, rail, nrst, npfw = need(waves, "time", "v(src)", "v(pin)", "v(nrst)", "v(npfw)")
+    found = dips(time, source)
+    if not found:
+        raise MeasureError("the rail source never dips after the cold ramp")
+    responses, delays, wrong = {"nrst": [], "npfw": []}, [], {"nrst": 0, "npfw": 0}
+    for index, dip in enumerate(found, 1):
+        if dip["rises"] is None:
+            raise MeasureError(f"the rail source does not start back from the dip at {1e6 * dip['leaves']:.1f} us")
+        words = [f"dip {index}: {dip['bottom']:.3f} V for {1e6 * (dip['rises'] - dip['bottomed']):.1f} us "
+                 f"from {1e6 * dip['leaves']:.1f} us"]
+        down = brown_window(time, rail, dip)[0]
+        if dip["bottom"] >= DROPOUT and down is not None:
+            back = 1e6 * (dip["rises"] - down)
+            words.append(f"window from {1e6 * down:.3f} us, the source starting back {back:.3f} us later")
+        for name, output in (("nrst", nrst), ("npfw", npfw)):
+            if dip["bottom"] >= DROPOUT:
+                response, low = brown_response(time, rail, output, dip)
+                responses[name].append(response)
+                late = f"{1e6 * (low - down):.3f} us" if low is not None and down is not None else "never"
+                words.append(f"{name} response {response:.3f} us (low {late} into the window)")
+            rises, falls = edges(time, rail, output, dip["leaves"], dip["next"])
+            wrong[name] += abs(rises - 1) + abs(falls - 1)
+            words.append(f"{name} rises {rises} falls {falls}")
+        delays.append(brown_release(time, rail, nrst, dip))
+        words.append(f"release {delays[-1]:.3f} us")
+        inside = (time >= dip["leaves"]) & (time <= dip["rises"])
+        words += [f"{name} min {float(waves[f'v(x1.{name})'][inside].min()):.3f} V"
+                  for name in ("bgok", "good") if f"v(x1.{name})" in waves]
+        print(", ".join(words), file=sys.stderr)
+    figures = []
+    if responses["nrst"]:
+        figures += [("brown_resp_us", max(responses["nrst"])), ("brown_pfw_us", max(responses["npfw"]))]
+    figures += [("brown_delay_us", delay) for delay in delays]
+    return figures + [("nrst_edges_brown", wrong["nrst"]), ("npfw_edges_brown", wrong["npfw"])]
+
+
+BENCHES = {"ramp": ramp, "thresh": thresh, "drop": drop, "idd": idd, "cycle": cycle, "step": step, "dip": dip, "mr": mr,
+           "brownout": brownout}
 
 
 def main(argv=None):

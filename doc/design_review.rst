@@ -377,3 +377,98 @@ before the modes were built; their status is that of the run named in each.
      - met (clean-clone run of 2f5a225): delay 16.3 to 31.2 us with NMR open; mr_ok is up
        before the rail reaches 90% of vdd on the block's cold ramp (mrin_open 0 us) and stays
        up across bgok's rise; NMR held low adds 0.46 uA at tt (mr_idd)
+
+Fifth round: the landing at 9b7a5b6 and the plan's stages 8 to 11
+-----------------------------------------------------------------
+
+Held on the review of the landing at 9b7a5b6 (W1 to W8) and of the plan's stages 8 to 11
+(X1 to X5); the rows here are those of stage 8. W2, W4, W5, W7 and X4 belong to stage 9 and
+are not built yet. A status names the run that made its figures: "README, Results" is the
+clean-clone run that the README names; a scratch run is a `signoff sim` of one bench at one
+corner on the sources that were committed with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 24 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - A 1 us fall to 1..2 V after release left nRST at the rail for up to 17 us (slow), and
+       bgok never fell: the old rail detector and the flags held their state through a fall
+       (xcn0 turned their sinks off), and the comparator froze with good high.
+     - high
+     - A rail detector with no memory of the rail in bg_start: an rhigh divider (16 over 11
+       units) into an nMOS near its zero-TC density with a 20 MOhm rhigh load, speed-up
+       capacitors across the divider, two inverters. rok is an input of bgok's gate, so run
+       and NPFW follow it; rbad empties the core-good and bias-good flags, so after a dip
+       under the trip bgok waits until both currents are sensed again. The trip is 2.27 to
+       2.37 V falling and 2.33 to 2.44 V rising over the corners and -40, 27, 125 C (the
+       detector alone, a 1 V/ms ramp). The reference's 29.6 MOhm is 40 units of 0.5 x 250 um,
+       the unit of every rhigh in the block, for its drawing. Planted fault
+       rail_detector_out_of_bgok.
+     - bench brownout; rows brown_resp, brown_pfw, brown_delay, nrst_edges_brown,
+       npfw_edges_brown; fault rail_detector_out_of_bgok
+     - README, Results
+   * - W3
+     - The drawn divider is not in the monitor's runs: Magic's 349 floating rhigh bodies repeat
+       the model's own body capacitance.
+     - medium
+     - layout/extracted.py --no-bodies writes rail_div's netlist without the body nets, every
+       wire kept; its capacitance beside the schematic's is in Design failures, Layout.
+       signoff refuses it as an extraction (under half of Magic's capacitance), so the monitor
+       still simulates the schematic, and the point stands in signoff/pending as a tool row.
+     - tests/test_extracted.py; the scratch runs in Design failures, Layout
+     - open (signoff/pending)
+   * - W6
+     - Output edges were not counted; the figures read the first crossing only.
+     - low
+     - Bench thresh counts nRST's and NPFW's edges from 0 V (one rise, then one fall and one
+       rise in the slow window); bench brownout counts one fall and one rise a dip.
+     - rows nrst_edges, npfw_edges (30 samples, every corner), nrst_edges_brown,
+       npfw_edges_brown
+     - README, Results
+   * - W8
+     - CI took 53 min 58 s against 30; a 2-core machine would not finish it.
+     - high
+     - Bench thresh's slow window stops at 2.617 V, 30 mV under the lowest falling threshold
+       of 120 samples, instead of 2.5 V (about 6% of its time points). Bench brownout is one
+       run a corner.
+     - README, CI time
+     - README, CI time
+   * - X1
+     - brown_resp as first drafted accepted a reset that comes only after the rail's return.
+     - high
+     - brown_resp and brown_pfw take the output's fall within 5 us of the rail passing 2.5 V
+       downward and before it climbs back through 2.5 V; a later fall prints a figure that
+       fails the row.
+     - rows brown_resp, brown_pfw; tests/test_measure.py (a reset after the return fails)
+     - README, Results
+   * - X2
+     - A trip of about 2.0 V left 2.0 to 2.5 V to a comparator that nothing showed working
+       there.
+     - high
+     - The comparator alone at slow, -40 C, 20 mV overdrive, falls within 1 us down to a
+       1.8 V rail (0.82 us; 3.4 us at 1.7 V; bench compdelay with --at vdd, scratch runs), so
+       the detector's falling trip sits 0.5 V above that floor and its rising trip 0.1 V under
+       2.55 V. Bench brownout dips to the trip plus and minus 0.1 V, to 1.0 V, and drops out to
+       0 V.
+     - bench brownout; the floor beside the devices in ip/bg_start.sp
+     - README, Results
+   * - X3
+     - No row read the bandgap's settling on the slow and paused ramps of bench bgstart.
+     - high
+     - Figures slow_settle_pct and pause_settle_pct against the cold ramp's settled vbg.
+     - rows bg_settle_slow, bg_settle_pause
+     - README, Results
+   * - X5
+     - Edges were counted where no failure is; the start-up and the returns were not.
+     - medium
+     - nRST and NPFW edges counted from 0 V in bench thresh and after each return in bench
+       brownout.
+     - rows nrst_edges, npfw_edges, nrst_edges_brown, npfw_edges_brown
+     - README, Results

@@ -85,7 +85,7 @@ def test_thresh_known_thresholds_in_both_orders(tmp_path):
     assert found == {"vfall_v": [pytest.approx(2.75, abs=2e-3)], "vrise_v": [pytest.approx(2.83, abs=2e-3)],
                      "hyst_mv": [pytest.approx(80, abs=3)], "vpfw_v": [pytest.approx(2.89, abs=2e-3)],
                      "vpfw_rise_v": [pytest.approx(2.91, abs=2e-3)], "pfw_hyst_mv": [pytest.approx(20, abs=3)],
-                     "pfw_lead_mv": [pytest.approx(140, abs=3)]}
+                     "pfw_lead_mv": [pytest.approx(140, abs=3)], "nrst_edges": [0], "npfw_edges": [0]}
     wider = figures(measure.thresh(thresh_waves(vfall=2.70, vrise=2.90)))
     assert wider["vfall_v"] == [pytest.approx(2.70, abs=2e-3)]
     assert wider["hyst_mv"] == [pytest.approx(200, abs=3)]
@@ -343,3 +343,109 @@ def test_mr_no_response_when_nrst_stays_released():
 def test_mr_turned_probe_fails():
     with pytest.raises(measure.MeasureError):
         measure.mr(mr_waves(current=-14.6e-6, extra=-0.46e-6))
+
+
+# output edges and brown-outs, on the waves that tests/cases/make_wave_cases.py writes
+
+
+def case(name):
+    return measure.read_waves(CASES / name)
+
+
+def test_thresh_edges_on_the_cut_window():
+    found = figures(measure.thresh(case("thresh_edges_good.txt")))
+    assert found["nrst_edges"] == [0] and found["npfw_edges"] == [0]
+    assert found["vfall_v"] == [pytest.approx(2.75, abs=2e-3)]
+    assert found["vpfw_rise_v"] == [pytest.approx(2.91, abs=2e-3)]
+
+
+def test_thresh_two_rises_on_the_cold_ramp_are_an_edge_fault():
+    found = figures(measure.thresh(case("thresh_edges_toggle.txt")))
+    assert found["npfw_edges"] == [2]
+    assert found["nrst_edges"] == [0]
+
+
+def test_thresh_output_never_released_misses_its_rises():
+    waves = thresh_waves()
+    waves["v(nrst)"] = np.zeros_like(waves["time"])
+    assert figures(measure.thresh(waves))["nrst_edges"] == [3]
+
+
+def test_edges_read_across_a_rail_under_the_reading_floor():
+    time = np.linspace(0, 10e-6, 101)
+    rail = pwl(time, [(0, 3.3), (2e-6, 3.3), (3e-6, 0.5), (5e-6, 0.5), (6e-6, 3.3), (10e-6, 3.3)])
+    output = np.where(time < 2.5e-6, rail, np.where(time > 8e-6, rail, 0.0))
+    assert measure.edges(time, rail, output) == (1, 1)
+    # following the rail down and up again, with no reset, is no edge at all
+    assert measure.edges(time, rail, rail.copy()) == (0, 0)
+
+
+def test_brownout_known_figures():
+    assert measure.main(["brownout", str(CASES / "brownout_good.txt")]) == 0
+    found = figures(measure.brownout(case("brownout_good.txt")))
+    assert found["brown_resp_us"] == [pytest.approx(1.5, abs=0.05)]
+    assert found["brown_pfw_us"] == [pytest.approx(1.0, abs=0.05)]
+    # one release a return, the dropout's too
+    assert found["brown_delay_us"] == [pytest.approx(20, abs=0.05)] * 3
+    assert found["nrst_edges_brown"] == [0] and found["npfw_edges_brown"] == [0]
+
+
+def test_brownout_reset_after_the_return_fails_brown_resp():
+    # low 4.5 us after the rail passed 2.5 V, inside 5 us, but after the rail climbed back (review X1)
+    found = figures(measure.brownout(case("brownout_late.txt")))
+    assert found["brown_resp_us"] == [measure.MISS_US]
+    assert found["brown_resp_us"][0] > 5
+    # nRST was still high as the rail passed 2.96 V: a release of 0 us
+    assert found["brown_delay_us"][0] == 0.0
+    assert found["brown_pfw_us"] == [pytest.approx(1.0, abs=0.05)]
+
+
+def test_brownout_two_rises_are_an_edge_fault():
+    found = figures(measure.brownout(case("brownout_two_rises.txt")))
+    assert found["nrst_edges_brown"] == [2]
+    assert found["npfw_edges_brown"] == [0]
+    assert found["brown_delay_us"][0] == pytest.approx(5, abs=0.05)
+
+
+def test_brownout_release_missing_before_the_next_fall():
+    waves = case("brownout_good.txt")
+    time = waves["time"]
+    # nRST stays low from the 2.6 V dip to the end: that dip's release and the dropout's never come
+    waves["v(nrst)"] = np.where(time > 104e-6, 0.0, waves["v(nrst)"])
+    found = figures(measure.brownout(waves))
+    assert found["brown_delay_us"][1:] == [measure.MISS_US] * 2
+    assert found["nrst_edges_brown"] == [3]
+    # a dip that starts with nRST not released has no response to judge, and misses
+    waves["v(nrst)"] = np.where(time > 60e-6, 0.0, waves["v(nrst)"])
+    assert figures(measure.brownout(waves))["brown_resp_us"] == [measure.MISS_US]
+
+
+def test_brownout_output_that_never_falls_misses():
+    waves = case("brownout_good.txt")
+    waves["v(npfw)"] = np.where(waves["time"] > 30e-6, waves["v(pin)"], waves["v(npfw)"])
+    found = figures(measure.brownout(waves))
+    assert found["brown_pfw_us"] == [measure.MISS_US]
+    # following the rail through every dip: no fall and no rise in any of the three
+    assert found["npfw_edges_brown"] == [6]
+
+
+def test_brownout_dropout_is_judged_by_release_and_edges_only():
+    waves = case("brownout_good.txt")
+    # the rail held at the top and both outputs released through the first two dips: the dropout alone
+    steady = (waves["time"] > 30e-6) & (waves["time"] < 160e-6)
+    for name in ("v(src)", "v(pin)", "v(nrst)", "v(npfw)"):
+        waves[name] = np.where(steady, 3.3, waves[name])
+    found = figures(measure.brownout(waves))
+    assert "brown_resp_us" not in found and "brown_pfw_us" not in found
+    assert found["brown_delay_us"] == [pytest.approx(20, abs=0.05)]
+    assert found["nrst_edges_brown"] == [0] and found["npfw_edges_brown"] == [0]
+
+
+def test_brownout_needs_a_dip():
+    waves = case("brownout_good.txt")
+    waves["v(src)"] = np.where(waves["time"] > 5e-6, 3.3, waves["v(src)"])
+    with pytest.raises(measure.MeasureError):
+        measure.brownout(waves)
+    del waves["v(npfw)"]
+    with pytest.raises(measure.MeasureError):
+        measure.brownout(waves)

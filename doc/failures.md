@@ -138,6 +138,52 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   solves with KLU, which finds the op from the nodesets at once (vbg and current equal to
   the transient's end to the printed digit).
 
+## Brown-out (bench brownout, bench bgstart, the rail detector alone)
+
+- **A fast fall to 1..2 V left nRST at the rail, and bgok never fell (design review W1).**
+  Cause: the rail detector of bg_start had memory. Its stack and its flag sr ran on sinks
+  biased from n0, and the capacitor from the rail to n0 (xcn0) coupled n0 down on every fall,
+  which turned those sinks off, while the flags' capacitors to VSS held cg, bg and sr high
+  until the 29.6 MOhm reference refilled n0; the comparator, starved below about 1.5 V,
+  froze with good high. Bench brownout at tt on the sources of 9b7a5b6 (its first run, by
+  the helper that wrote it): bgok at the dip's level through every fall and hold, nRST low
+  only 0.35 us after the source started back from a 2 us dip to 1.0 V, and not asserted for
+  3.4 us at the 1.0 V floor of a 20 us dip. Fix: a rail detector with no memory of the rail
+  (ip/bg_start.sp): an rhigh divider into an nMOS near its zero-TC density with an rhigh
+  load, two inverters; rok is an input of bgok's gate, and rbad empties the core-good and
+  bias-good flags while the rail is under the trip, so bgok, run and NPFW go low within
+  about a microsecond of the rail passing the trip, and after the return bgok waits for both
+  currents to be sensed again.
+- **The detector's divider held its tap for 5 to 12 us after a fall.** The strings' own body
+  capacitance (the kit's r3_cmc cax and cpx, about 30 fF a unit) discharged into the tap, so
+  rok fell 6 to 9 us after the rail passed 2.5 V on a 1 us fall to 2.0 V and 12 us on one to
+  2.2 V (scratch runs of the detector alone, tt, slow and fast). Fix: capacitors across the
+  divider in its ratio (cap_cmim 40 x 40 and 48 x 48 um), large against the bodies: 1.2 to
+  1.4 us at 2.0 V and 1.5 to 3.4 us at 2.2 V. Capacitors of 26 and 30 um gave 1.6 us at
+  2.0 V but still 12.5 us at 2.2 V.
+- **On fast rises the detector's output reads the rail as good from under 1 V.** The load's
+  node dd charges through 20 MOhm of rhigh with its body capacitance, so on a 5 us or 1 us
+  ramp it stays low and rok high (scratch runs of the detector alone, every corner). Tried:
+  a pMOS mirror of the load current with a capacitor from the rail to its gate (rok still
+  high from 1.46 V at fast on the 5 us ramp, and a fall to 1.6 V seen only after 3.5 to
+  7.6 us), a capacitor from the rail to dd (falls to 1.6 V seen after 2.5 to 5.2 us), a
+  long pMOS from the rail as the load (it out-pulled the sense device at every rail). The
+  detector is kept as it is, fast on falls; on rises bgok is held by the flags, as on a cold
+  ramp, and after a dip under the trip the flags were emptied, so bgok waits for the
+  currents. Written beside the devices.
+- **Without xcn0 the core started late.** xcn0 was the W1 coupling, so the first repair
+  took it out and fed n0 from a pMOS gated by rok instead. On the 5 us cold ramp at tt,
+  -40 C, bg_start then read 15.5 us against 10 (bench ramp at tt, 5 us ramps): the detector
+  reads the rail as good on that ramp (above), so the pMOS never ran, n0 was still at
+  7 mV when the rail passed 2 V, no sink ran and the kicks waited until about 15 us. xcn0 is
+  back; with the detector in bgok's gate and rbad on the flags its fall no longer matters.
+- **A shallow dip's return emptied the core-good flag at fast.** After a 1 us return from
+  2.45 V or 2.25 V to 3.6 V, xcn0 lifted n0 by 0.28 V, the sinks ran at several I0, and cg
+  fell from 2.7 to 1.55 V: bgok low for 0.5 to 1.5 us with the warning already up, so NPFW
+  rose twice (npfw_edges_brown 6 at fast, bench brownout). Fix: cg's capacitor from 8 x 8
+  to 14 x 14 um; cg then dips to 2.11 V and bgok stays up (a scratch deck of that dip at
+  fast).
+
 ## Comparator (bench compdelay)
 
 - **Dead comparator, 0.1 nA.** The input pair was written with gate and source swapped
@@ -287,6 +333,32 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   shorter step made yet, the monitor's configuration simulates rail_div's schematic, and
   the drawn string is signed off on its own in signoff/drawn.toml (DRC, LVS, extraction and
   div_ratio on Magic's netlist).
+- **rail_div without its body nets is refused as an extraction (design review W3).** Cause: the
+  349 floating bodies hold 1,403.9 fF of Magic's 1,710.9 fF (1,264.8 fF to VSS, 139.1 fF of
+  couplings), and the kit's r3_cmc model already puts 3.741 fF on each unit (ngspice AC of one
+  w = 1.4u, l = 20u rhigh at tt, equal to 2 (cax a + cpx p) with a = 14.60 um2, p = 22.26 um).
+  Fix tried: `python3 layout/extracted.py --no-bodies rail_div` (make layout runs it) writes
+  build/extracted/rail_div.nobody.spice without the body nets, their Rfloat marks and every
+  capacitor on them, and prints what it kept. The string's capacitance to the substrate (VSS):
+
+  | netlist | rhigh model | wires to VSS | total to VSS | between nets |
+  |---|---|---|---|---|
+  | schematic | 1,305.7 fF | 0 | 1,305.7 fF | 0 |
+  | without the bodies | 1,305.7 fF | 233.7 fF | 1,539.4 fF | 73.4 fF |
+  | Magic's | 1,305.7 fF | 233.7 fF | 1,539.4 fF, and 1,264.8 fF on floating bodies | 73.4 fF, and 139.1 fF on bodies |
+
+  `signoff sim` refuses it on divider and on the monitor's benches: "holds 307 fF of wiring,
+  under half of the 1711 fF that Magic finds" (an `extracted` netlist must hold at least half,
+  `signoff help drawn`), so the monitor keeps the schematic. Outside signoff (scratch copies of
+  its decks with the string swapped, on a git archive of 9b7a5b6), the ramp run at tt, -40 C,
+  500 us went through at 3.3 and 3.6 V: vfall 2.7407 V, hyst 91.9 mV against 2.7410 V and
+  91.3 mV on the schematic; drop at tt gave 1.84 to 2.37 us against 1.76 to 2.20 us. Each
+  run took 11 to 30% longer than the schematic's run beside it (Magic's own: 70%). The ramp
+  run's stop on a step too small, in a core npn13G2 where the rail passes 2.84 V just after
+  the reset's rising edge, comes and goes with the netlist: on
+  the same archive the schematic stopped at 3.6 V (395.3 us, reproduced in plain ngspice; CI
+  runs 3.6 V at 27 C only), and so did a fold of the bodies onto their units' ends with the
+  model's own capacitance off (a=0 p=0, 3.3 V, 431.5 us), which signoff accepts.
 - **A planted fault's drawing failed at random.** The kit's PCell library writes its
   preprocessed modules under fixed names in the temp folder and deletes them after, so two
   KLayout runs at once (the two layout faults of signoff/drawn.toml, built side by side) took
