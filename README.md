@@ -45,9 +45,14 @@ threshold (about 2.89 V), so that firmware can save its state before the reset.
 
 The bandgap loop's amplifier drives the core through an nMOS transconductor into a pMOS
 diode, so the core's gate line pg follows the rail on fast edges and the core current
-holds through a 1 us drop or step. bgok is high only when the core current, the bias
-current and the rail (about 2.1 V) are all up, so a reference whose currents have not
-started holds nRST low. While bg_start kicks the core (its output kick is high), kick
+holds through a 1 us drop or step. bgok is high only when the core current and the bias
+current are sensed up and bg_start's rail detector, which has no memory of the rail, reads
+the rail above its trip (2.27 to 2.37 V falling, 2.33 to 2.44 V rising, over the corners), so
+a reference whose currents have not started holds nRST low, and a rail that falls under the
+trip takes bgok, run, nRST and NPFW low within about a microsecond, however fast it falls and
+whatever the bandgap and the comparators do there. While the rail is under the trip the
+detector also empties the core-good and bias-good flags, so after the rail's return bgok waits
+until both currents are sensed again. While bg_start kicks the core (its output kick is high), kick
 also pulls the amplifier's first-stage output o1 down through a limited nb sink, so the
 second stage does not sink the kick. bg_amp and comp take their pMOS bias from pa, a copy
 of pb made on the bias cell's nb leg, so the bias kick moves only the bias cell's own gates
@@ -82,7 +87,7 @@ Each tool sits beside the view it serves:
 |---|---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit a file, and ip/tinyrailwatch.sp | rail_div.py, which types out rail_div.sp |
 | benches/ | the ngspice decks and fixture.inc | measure.py, the figures of the whole-monitor benches from their waveforms (their post script) |
-| layout/ | the gdstk scripts of the six drawn leaves, kit.py (kit cells and helpers), check.py (kit DRC and LVS) | layout_rules.py (LU.b and wide-metal spacing), extracted.py (selft = 0 on the extracted npn13G2), layout_png.py (the pictures) |
+| layout/ | the gdstk scripts of the six drawn leaves, kit.py (kit cells and helpers), check.py (kit DRC and LVS) | layout_rules.py (LU.b and wide-metal spacing), extracted.py (selft = 0 on the extracted npn13G2; rail_div's netlist without Magic's floating rhigh bodies), layout_png.py (the pictures) |
 | model/ | the Verilog-A model | model_bench.py (the bench model), model_fit.py (the fit and the parameter-file check) |
 | tables/ | the gm/ID tables | gmid_tables.py (make tables) |
 | doc/ | the documents and their plots | datasheet.py (make datasheet), crossings_doc.py (Range crossings) |
