@@ -52,7 +52,7 @@ iinj 0 ctl dc 0 ac 0
 .param ns_pg=0 ns_ctl=0 ns_amp=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_nb=0 ns_pb=0 ns_pa=0 ns_bs=0
 .param ns_bgok=0 ns_kick=0 ns_tap=0 ns_good=0 ns_ng=0 ns_nr=0 ns_o1=0 ns_d1=0 ns_tail=0
 .param ns_z=0 ns_hs=0 ns_sa=0 ns_sb=0 ns_e2=0 ns_e3=0 ns_n0=0 ns_ck=0 ns_kn=0 ns_cg=0 ns_bk=0 ns_bg=0
-.param ns_kb=0 ns_sr=0 ns_r1=0 ns_sng=0 ns_ctail=0 ns_cmirror=0 ns_cfirst=0 ns_csecond=0
+.param ns_kb=0 ns_rok=0 ns_dd=0 ns_rbad=0 ns_sng=0 ns_ctail=0 ns_cmirror=0 ns_cfirst=0 ns_csecond=0
 .param ns_tapw=0 ns_warn=0 ns_wtail=0 ns_wmirror=0 ns_wfirst=0 ns_wsecond=0
 .nodeset v(pg)={ns_pg} v(ctl)={ns_ctl} v(amp)={ns_amp} v(va)={ns_va} v(vb)={ns_vb}
 .nodeset v(vbg)={ns_vbg} v(nb)={ns_nb} v(pb)={ns_pb} v(pa)={ns_pa} v(bs)={ns_bs}
@@ -62,7 +62,7 @@ iinj 0 ctl dc 0 ac 0
 .nodeset v(xamp.sa)={ns_sa} v(xamp.sb)={ns_sb}
 .nodeset v(xcore.e3)={ns_e3} v(xstart.n0)={ns_n0} v(xstart.ck)={ns_ck} v(xstart.kn)={ns_kn}
 .nodeset v(xstart.cg)={ns_cg} v(xstart.bk)={ns_bk} v(xstart.bg)={ns_bg} v(xstart.kb)={ns_kb}
-.nodeset v(xstart.sr)={ns_sr} v(xstart.r1)={ns_r1} v(xstart.ng)={ns_sng}
+.nodeset v(xstart.rok)={ns_rok} v(xstart.dd)={ns_dd} v(xstart.rbad)={ns_rbad} v(xstart.ng)={ns_sng}
 .nodeset v(xcomp.tail)={ns_ctail} v(xcomp.mirror)={ns_cmirror} v(xcomp.first)={ns_cfirst}
 .nodeset v(xcomp.second)={ns_csecond}
 .nodeset v(tapw)={ns_tapw} v(warn)={ns_warn} v(xcompw.tail)={ns_wtail} v(xcompw.mirror)={ns_wmirror}
@@ -143,10 +143,12 @@ let tmp = v(xstart.bg)[k]
 alterparam ns_bg = $&tmp
 let tmp = v(xstart.kb)[k]
 alterparam ns_kb = $&tmp
-let tmp = v(xstart.sr)[k]
-alterparam ns_sr = $&tmp
-let tmp = v(xstart.r1)[k]
-alterparam ns_r1 = $&tmp
+let tmp = v(xstart.rok)[k]
+alterparam ns_rok = $&tmp
+let tmp = v(xstart.dd)[k]
+alterparam ns_dd = $&tmp
+let tmp = v(xstart.rbad)[k]
+alterparam ns_rbad = $&tmp
 let tmp = v(xstart.ng)[k]
 alterparam ns_sng = $&tmp
 let tmp = v(xcomp.tail)[k]

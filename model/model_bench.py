@@ -465,7 +465,7 @@ def sense_times(vdd, vth, vpfw):
 # nodes of the bias cell, amplifier, core and start-up
 STATE = ["pg", "ctl", "va", "vb", "vbg", "nb", "pb", "pa", "bs", "bgok", "kick", "xbias.ng", "xbias.nr",
          "xamp.o1", "xamp.d1", "xamp.tail", "xamp.z", "xamp.hs", "xamp.sa", "xamp.sb", "xcore.e2", "xcore.e3", "xstart.n0", "xstart.ck",
-         "xstart.kn", "xstart.cg", "xstart.bk", "xstart.bg", "xstart.kb", "xstart.sr", "xstart.r1", "xstart.ng"]
+         "xstart.kn", "xstart.cg", "xstart.bk", "xstart.bg", "xstart.kb", "xstart.rok", "xstart.dd", "xstart.rbad", "xstart.ng"]
 
 
 def state_lines():

@@ -265,7 +265,12 @@ build/. bg_start, rel_timer and rst_logic are not drawn yet: they are simulated 
 schematics with estimated wire loads. rail_div is drawn, and signed off on its own in
 signoff/drawn.toml (its row div_ratio runs on Magic's netlist), but the whole monitor still
 simulates its schematic: Magic extracts each rhigh body as a floating net, and with those 349
-nets one whole-monitor run stopped on a step too small (Design failures, Layout). `make layout-plots` writes the six pictures:
+nets one whole-monitor run stopped on a step too small, while the kit's r3_cmc model already
+carries the bodies' capacitance. make layout also writes rail_div's netlist without the body
+nets (layout/extracted.py --no-bodies, design review W3), but signoff refuses it as an
+extraction, since it holds 307 of Magic's 1711 fF and an extracted netlist must hold at least
+half; that point stands in signoff/pending as a tool row (Design failures, Layout, has the
+capacitances side by side and the runs made on it outside signoff). `make layout-plots` writes the six pictures:
 
 - doc/bg_core_layout.png (191 x 138 um): the 15 x 15 npn13G2 array (24 Q1 on two rings, 192
   Q2, 8 Q3, a centre dummy, each group point-symmetric about the centre), R1 (5) and R2 (31)
