@@ -413,7 +413,11 @@ corner on the sources that were committed with it.
        rail_detector_out_of_bgok.
      - bench brownout; rows brown_resp, brown_pfw, brown_delay, nrst_edges_brown,
        npfw_edges_brown; fault rail_detector_out_of_bgok
-     - README, Results
+     - met (clean-clone run of 55be1e1): nRST low within 1.39 us and NPFW within 1.16 us of the
+       rail passing 2.5 V in every dip, at its worst (slow); releases 16.5 to 31.1 us after each
+       return; one fall and one rise of each output a dip. The fault misses brown_resp at slow
+       (nRST 17.7 us after the rail passed 2.5 V on the 20 us dip to 1.0 V; a patched copy,
+       `signoff sim` at slow)
    * - W3
      - The drawn divider is not in the monitor's runs: Magic's 349 floating rhigh bodies repeat
        the model's own body capacitance.
@@ -431,7 +435,8 @@ corner on the sources that were committed with it.
        rise in the slow window); bench brownout counts one fall and one rise a dip.
      - rows nrst_edges, npfw_edges (30 samples, every corner), nrst_edges_brown,
        npfw_edges_brown
-     - README, Results
+     - met (clean-clone run of 55be1e1): no edge missing or extra in any of the 90 samples or
+       the 36 dips
    * - W8
      - CI took 53 min 58 s against 30; a 2-core machine would not finish it.
      - high
@@ -447,7 +452,8 @@ corner on the sources that were committed with it.
        downward and before it climbs back through 2.5 V; a later fall prints a figure that
        fails the row.
      - rows brown_resp, brown_pfw; tests/test_measure.py (a reset after the return fails)
-     - README, Results
+     - met (clean-clone run of 55be1e1); on today's circuit without the detector, the planted
+       fault's copy, brown_resp reads a miss at slow
    * - X2
      - A trip of about 2.0 V left 2.0 to 2.5 V to a comparator that nothing showed working
        there.
@@ -458,17 +464,20 @@ corner on the sources that were committed with it.
        2.55 V. Bench brownout dips to the trip plus and minus 0.1 V, to 1.0 V, and drops out to
        0 V.
      - bench brownout; the floor beside the devices in ip/bg_start.sp
-     - README, Results
+     - met (clean-clone run of 55be1e1): every dip resets within 1.39 us of the rail passing
+       2.5 V at every corner, the dips to 2.2 and 2.4 V too, where the comparator, above its
+       floor, falls first (at 2.4 V the detector does not trip)
    * - X3
      - No row read the bandgap's settling on the slow and paused ramps of bench bgstart.
      - high
      - Figures slow_settle_pct and pause_settle_pct against the cold ramp's settled vbg.
      - rows bg_settle_slow, bg_settle_pause
-     - README, Results
+     - met (clean-clone run of 55be1e1): vbg within 1e-5 % of its settled value at the end of
+       both ramps, at every corner
    * - X5
      - Edges were counted where no failure is; the start-up and the returns were not.
      - medium
      - nRST and NPFW edges counted from 0 V in bench thresh and after each return in bench
        brownout.
      - rows nrst_edges, npfw_edges, nrst_edges_brown, npfw_edges_brown
-     - README, Results
+     - met (clean-clone run of 55be1e1), as W6

@@ -184,6 +184,14 @@ about 13% (30 samples). The breakdown before and after is in Design review, Four
   to 14 x 14 um; cg then dips to 2.11 V and bgok stays up (a scratch deck of that dip at
   fast).
 
+- **bgloop and the model bench stopped on the old detector's nodes.** Both set the bandgap's
+  operating point from a transient's end with .nodeset lines on bg_start's inner nodes, and two
+  of them, sr and r1, went with the old detector: ngspice stopped on ".nodeset syntax error",
+  so bg_pm and the three model rows gave no value in the clean-clone run of ec8d459 (the only
+  rows that failed there). Cause: those two benches were not run at one corner after the
+  redesign. Fix: the new detector's rok, dd and rbad in their place; bg_pm 57.6 deg at tt and
+  model_vfall_range 2.7473 V at tt (`signoff sim` of each on 55be1e1's sources).
+
 ## Comparator (bench compdelay)
 
 - **Dead comparator, 0.1 nA.** The input pair was written with gate and source swapped
