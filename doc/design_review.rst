@@ -481,3 +481,10 @@ corner on the sources that were committed with it.
        brownout.
      - rows nrst_edges, npfw_edges, nrst_edges_brown, npfw_edges_brown
      - met (clean-clone run of 55be1e1), as W6
+   * - Y1
+     - A fast cold ramp that stops between the thresholds can release nRST under the rising
+       threshold: vbg undershoots while bgok is already high.
+     - low
+     - Datasheet's opening paragraph narrowed; circuit unchanged.
+     - no bench
+     - open; no specification row missed

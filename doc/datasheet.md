@@ -8,9 +8,11 @@ schematics. Model figures come from make model-sweeps on the parameters that mak
 tinyrailwatch is a brown-out and power-on reset monitor for a 3.3 V rail in IHP SG13G2.
 It holds its active-low output nRST low whenever the rail is below its falling threshold,
 from a cold ramp upward, and releases it 10 to 40 us after the rail rises past its rising
-threshold. A bandgap of npn13G2 transistors sets both thresholds through an rhigh divider
-of the rail, a comparator and a release timer. It has no trim and needs no bias, clock or
-enable: it runs from the rail it watches.
+threshold. After a fast cold ramp that stops between the falling and rising thresholds, the
+first release can come with the rail under the rising threshold. A bandgap of npn13G2
+transistors sets both thresholds through an rhigh divider of the rail, a comparator and a
+release timer. It has no trim and needs no bias, clock or enable: it runs from the rail it
+watches.
 
 Two modes come with the reset. NMR, an active-low manual reset input, resets at once when
 held low and releases nRST a whole release delay after it rises; open, it is held high
