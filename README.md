@@ -101,7 +101,7 @@ a clean clone of commit 55be1e1 (the rail detector in bg_start, bench brownout),
 says otherwise; the datasheet (Documents) is older. bg_core, bg_amp, bias, comp and mr_in were
 simulated from their extracted layouts (capacitance extracted, selft = 0 kept on the npn13G2
 units) in every row whose bench holds them, rail_div and the other blocks from their
-schematics; the column "netlist" says which. Its rows ended 58 of 58 spec items met (4776 s), with signoff/pending holding only the tool row of design review W3; signoff/drawn.toml ended SIGNOFF PASS. Its last line had not been printed when this was written: the planted faults were still running (below). The run before it, of ec8d459, had the
+schematics; the column "netlist" says which. Its rows ended 58 of 58 spec items met (4776 s), with signoff/pending holding only the tool row of design review W3; signoff/drawn.toml ended SIGNOFF PASS. Its last line had not been printed when this was written: the planted faults were still running (below). The clean-clone run of 648be45 (the same circuits, benches and rows; since 55be1e1 only the faults' order and documents changed) ended SIGNOFF PASS on both configurations: 58 of 58 spec items met in 4600 s and the four planted faults caught in 1267 s; its vfall, idd and stretch figures read as in the tables below, and the tables were not compared with it row by row. The run before it, of ec8d459, had the
 same circuit; bg_pm and the three model rows gave no value there, since bench bgloop and the
 model bench still set nodes of the old detector (Design failures, Brown-out). "tt" is the typical corner over its rows' temperatures
 and ramps; "all corners" adds slow (ss, 3.0 V, -40 C, wcs passives and HBTs) and fast (ff,
@@ -237,7 +237,7 @@ wrong net (caught by timer_glitch), the divider's reset tap eight units up the s
 detector left out of bgok (rail_detector_out_of_bgok, caught by brown_resp at slow, where
 nRST fell 17.7 us after the rail passed 2.5 V on the 20 us dip to 1.0 V, 6.0 us on the 20 us
 dip to 1.2 V, and only after the return on the 2 us dip to 1.0 V; `signoff sim` of brownout
-on a patched copy of 47dc0c6's sources at slow and at tt, where brown_resp was met). In the clean-clone run of 55be1e1 the first three faults' runs ended SIGNOFF FAIL on their rows (caught), and the new fault's slow run printed brown_resp_us = 1000 (a miss, so caught), its tt run 4.05 us; its fast run was still going when this was written, so the run's last line is not reported here. All three earlier faults were caught in the run of 4c0e35a too.
+on a patched copy of 47dc0c6's sources at slow and at tt, where brown_resp was met). In the clean-clone run of 55be1e1 the first three faults' runs ended SIGNOFF FAIL on their rows (caught), and the new fault's slow run printed brown_resp_us = 1000 (a miss, so caught), its tt run 4.05 us; its fast run was still going when this was written, so the run's last line is not reported here. In the clean-clone run of 648be45 all four faults ended SIGNOFF FAIL on their rows (caught): model_vfall_range 2.5814 V at fast, mr_response and timer_glitch with no value, and brown_resp 1000 at slow (4.05 us at tt, 1.39 us at fast). All three earlier faults were caught in the run of 4c0e35a too.
 
 The drawn leaves, in signoff/drawn.toml (kind analog), in the same run: DRC, LVS and
 extraction pass on all six, and each block's own row is met on its extracted netlist at
@@ -364,7 +364,7 @@ file is maintained by hand from here on.
 
 ### CI time
 
-The clean-clone run of 55be1e1 took more than 107 minutes (its faults phase was still running at 19:57, 108 minutes after the start) of wall time on this machine's 8 cores
+The clean-clone run of 648be45 took 1 h 45 min 54 s of wall time on this machine's 8 cores (`/usr/bin/time` around .ci/run): its spec rows 4600 s, its four planted faults 1267 s (the rail-detector fault's three brownout runs, listed first, ended last, 21 minutes into the faults phase), and the rest make setup, pytest, make layout and signoff/drawn.toml. The clean-clone run of 55be1e1 took more than 107 minutes (its faults phase was still running at 19:57, 108 minutes after the start) of wall time on this machine's 8 cores
 (`/usr/bin/time` around .ci/run): the spec rows of signoff/tinyrailwatch.toml 4776 s and its
 four planted faults (not yet printed then), as signoff printed them, and make setup, pytest, make layout and
 signoff/drawn.toml (about 7 min, by the clock) the rest. That is over CI's aim of 30 minutes
